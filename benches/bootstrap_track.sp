@@ -1,0 +1,103 @@
+Bootstrapped switch tracking, Ron, feedthrough, power and load
+* ----------------------------------------------------------------------------
+* bootstrap_track.sp
+* Bootstrapped switch pair tracking a differential sine
+* ----------------------------------------------------------------------------
+*
+* The main pair samples a -0.5 dBFS sine at 96.875 kHz (31/64 of 200 kS/s)
+* for 16 conversions; benches/bootstrap_track.py fits gain and phase to the
+* held values and reports the worst residual. On the same clock,
+* xron_switch measures Ron on an input staircase and the xfeed pair sees a
+* full-scale input step in hold; xload_switch, always in hold, gives the
+* capacitance that the switch puts on VOUT. The post script also reports
+* the VDDA power of the main pair.
+*
+* Clock: track from 1 us, 833 ns high at the 50 % points, every 5 us.
+* Conversion k tracks from 1.0005 + 5 k us and samples at 1.8335 + 5 k us.
+
+* supplies
+* The main pair has its own source so that its charge is measured alone.
+vsupply supply 0 {vdd}
+rsupply supply vdda 50
+vsupply_aux supply_aux 0 {vdd}
+rsupply_aux supply_aux vdda_aux 50
+
+* sample clock
+vsample sample_source 0 pulse(0 {vdd} 1u 1n 1n 832n 5u)
+rsample sample_source sample 50
+
+* main pair: differential sine, -0.5 dBFS
+vinp_source inp_source 0 sin({vmc} 0.47202 96.875k 0 0 0)
+vinn_source inn_source 0 sin({vmc} -0.47202 96.875k 0 0 0)
+rinp inp_source inp 1k
+rinn inn_source inn 1k
+xswitch_p inp inn topp sample vdda 0 bootstrap_switch
+xswitch_n inn inp topn sample vdda 0 bootstrap_switch
+* top-plate loads: 1.1 pF of MIM (16.1 units of 68 fF), 25 fF of comparator and wiring
+xdac_p topp 0 cap_cmim w=27u l=27u
+xdac_n topn 0 cap_cmim w=27u l=27u
+xwire_p topp 0 cparasitic c=25f
+xwire_n topn 0 cparasitic c=25f
+
+* Ron: input staircase 0 to 1 V in 1/15 V steps, one level a conversion
+* Levels change in the middle of each hold; a 10 uA pulse into VOUT from
+* 400 to 700 ns into each track gives Ron from the change of VOUT - VIN.
+vron_source ron_source 0 pwl(0 0
++ 3.5u 0 3.501u 0.066667 8.5u 0.066667 8.501u 0.133333 13.5u 0.133333 13.501u 0.2
++ 18.5u 0.2 18.501u 0.266667 23.5u 0.266667 23.501u 0.333333 28.5u 0.333333 28.501u 0.4
++ 33.5u 0.4 33.501u 0.466667 38.5u 0.466667 38.501u 0.533333 43.5u 0.533333 43.501u 0.6
++ 48.5u 0.6 48.501u 0.666667 53.5u 0.666667 53.501u 0.733333 58.5u 0.733333 58.501u 0.8
++ 63.5u 0.8 63.501u 0.866667 68.5u 0.866667 68.501u 0.933333 73.5u 0.933333 73.501u 1.0)
+rron ron_source ron_in 1k
+xron_switch ron_in ron_inx ron_out sample vdda_aux 0 bootstrap_switch
+vron_inx ron_inx_source 0 {vmc}
+rron_inx ron_inx_source ron_inx 1k
+xron_dac ron_out 0 cap_cmim w=27u l=27u
+iron_test 0 ron_out pulse(0 10u 1.4005u 10n 10n 290n 5u)
+
+* feedthrough: full-scale differential step in the middle of hold
+* Up at 3.3335 us (hold of conversion 0), down at 8.3335 us (conversion 1).
+vfeedp_source feedp_source 0 pulse(0 1 3.333u 1n 1n 4.999u 10u)
+vfeedn_source feedn_source 0 pulse(1 0 3.333u 1n 1n 4.999u 10u)
+rfeedp feedp_source feedp 1k
+rfeedn feedn_source feedn 1k
+xfeed_p feedp feedn feed_topp sample vdda_aux 0 bootstrap_switch
+xfeed_n feedn feedp feed_topn sample vdda_aux 0 bootstrap_switch
+xfeed_dac_p feed_topp 0 cap_cmim w=27u l=27u
+xfeed_dac_n feed_topn 0 cap_cmim w=27u l=27u
+xfeed_wire_p feed_topp 0 cparasitic c=25f
+xfeed_wire_n feed_topn 0 cparasitic c=25f
+
+* VOUT load: the switch in hold, VOUT ramped 0.45 to 0.55 V in 50 ns at 3 us
+vload_sample load_sample_source 0 0
+rload_sample load_sample_source load_sample 50
+vload_in load_in_source 0 {vmc}
+rload_in load_in_source load_in 1k
+rload_inx load_in_source load_inx 1k
+vload_drive load_out 0 pwl(0 0.45 3u 0.45 3.05u 0.55)
+xload_switch load_in load_inx load_out load_sample vdda_aux 0 bootstrap_switch
+
+* operating point of the floating top plates
+* 100 GOhm to VMC gives the operating point a solution; over a hold it moves
+* a held value by under 20 uV.
+vtop_level top_level 0 {vmc}
+rtop_p topp top_level 100G
+rtop_n topn top_level 100G
+rron_top ron_out top_level 100G
+rfeed_top_p feed_topp top_level 100G
+rfeed_top_n feed_topn top_level 100G
+
+.option method=gear reltol=1e-5
+.save v(topp) v(topn) v(ron_in) v(ron_out) v(feed_topp) v(feed_topn)
+.save v(supply) i(vsupply) i(vload_drive)
+.tran 5n 81u
+
+.control
+run
+wrdata track.txt v(topp) v(topn)
+wrdata ron.txt v(ron_in) v(ron_out)
+wrdata feed.txt v(feed_topp) v(feed_topn)
+wrdata supply.txt v(supply) i(vsupply)
+wrdata load.txt i(vload_drive)
+.endc
+.end

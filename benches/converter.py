@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# converter.py
+# Whole-converter transient runs, split into segments
+# ----------------------------------------------------------------------------
+"""Runs the whole converter on transistors in ngspice.
+
+A long record is split into segments of consecutive conversions, each its
+own ngspice run with one thread, started together. Every segment begins with
+a power-down release and one lead-in conversion whose code is dropped, so
+that the segments see the same start; the C-DAC resets at every sample, so
+conversions do not carry state from one to the next. The segments share no
+files: each runs in its own folder under $SIGNOFF_DIR.
+"""
+
+import concurrent.futures
+import os
+import subprocess
+
+import numpy as np
+
+CLOCK_CYCLES = 12
+BITS = 10
+RELEASE_NS = 20.0
+EDGE_NS = 1.0
+
+# Lines of the deck after the header and the cells
+DECK = """\
+bogbean-sar whole converter, {title}
+.include {header}
+.include {netlist}
+{top}
+
+* Supplies and references through 50 Ohm
+vdda  vdda_s  0 {{vdd}}
+rdda  vdda_s  vdda  50
+vddd  vddd_s  0 {{vddd}}
+rddd  vddd_s  vddd  50
+vrp   vrefp_s 0 {{vrefp}}
+rrp   vrefp_s vrefp 50
+vrn   vrefn_s 0 {{vrefn}}
+rrn   vrefn_s vrefn 50
+vmcs  vmc_s   0 {{vmc}}
+rmc   vmc_s   vmc   50
+
+* Clock, power-down and trim through 50 Ohm with 1 ns edges
+vclk  clk_s 0 pulse(0 {{vddd}} 0 1n 1n {{0.5/fclk-1n}} {{1/fclk}})
+rclk  clk_s clk 50
+vpd   pd_s  0 pwl({pd_pwl})
+rpd   pd_s  pd  50
+{trim_sources}
+
+* Inputs through 1 kOhm
+{input_sources}
+rinp  vinp_s vinp 1k
+rinn  vinn_s vinn 1k
+
+xadc vinp vinn vrefp vrefn vmc vdda 0 vddd 0 clk pd trim3 trim2 trim1 trim0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy bogbean_sar
+
+* The comparator's SR latch has no reset, and the operating point finds its
+* metastable balance, which draws 25 uA until a comparison resolves it:
+* start it at OUTP low, as noise would put it in one state or the other.
+.ic v(xadc.outp)=0 v(xadc.outn)={{vdd}}
+
+* The array's top plates, the bootstrap nodes and the open trim capacitors
+* have no DC path but subthreshold leakage, and the operating point fails
+* on them. 1 TOhm from every node to ground mends it; on a top plate it
+* moves the held charge by under 0.001 LSB over a conversion.
+.option method=gear reltol=1e-4 rshunt=1e12
+.save v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
++ v(dout2) v(dout1) v(dout0) i(vdda) i(vrp) i(vrn) i(vmcs) {saves}
+.tran 10n {tstop}n 0 20n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage all
+wrdata codes.dat v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
++ v(dout3) v(dout2) v(dout1) v(dout0)
+wrdata currents.dat i(vdda) i(vrp) i(vrn) i(vmcs)
+{measures}
+.endc
+.end
+"""
+
+
+class RunError(RuntimeError):
+    """A segment failed to simulate or to give its codes."""
+
+
+def top_level(root):
+    path = os.path.join(root, "circuits", "bogbean_sar.spice")
+    with open(path) as handle:
+        return handle.read().replace("$ROOT", root)
+
+
+def first_sample_ns(fclk):
+    """SAMPLE rises at the first falling CLK edge after two rising edges
+    have passed the PD release to the sequencer."""
+    return 1e9 * 2.5 / fclk
+
+
+def conversion_period(fclk):
+    return CLOCK_CYCLES / fclk
+
+
+def step_inputs(differential, fclk):
+    """PWL inputs that take one differential value a conversion.
+
+    Each value is set 20 ns after SAMPLE rises, so the top plates track it for
+    800 ns before the sample, and nothing moves while a conversion holds.
+    """
+    period_ns = 1e9 * conversion_period(fclk)
+    start_ns = first_sample_ns(fclk) + 20.0
+    positive, negative = [], []
+    for index, value in enumerate(differential):
+        time_ns = start_ns + index * period_ns
+        for points, sign in ((positive, 1), (negative, -1)):
+            level = f"{{vmc{sign * value / 2:+.6f}}}"
+            if index == 0:
+                points.append(f"0 {level}")
+            else:
+                points.append(f"{time_ns:.3f}n {points[-1].split()[-1]}")
+                points.append(f"{time_ns + EDGE_NS:.3f}n {level}")
+    return (f"vinp vinp_s 0 pwl({' '.join(positive)})\n"
+            f"vinn vinn_s 0 pwl({' '.join(negative)})")
+
+
+def check_timing(times, fclk, folder):
+    """DRDY of conversion j must fall at the planned time, or the inputs and
+    the samples are out of step."""
+    period = conversion_period(fclk)
+    first = first_sample_ns(fclk) * 1e-9
+    for index, time in enumerate(times):
+        planned = first + (index + 1) * period + 1 / fclk
+        if abs(time - planned) > 5e-9:
+            raise RunError(f"{folder}: conversion {index} ended at {time:.4e} s, "
+                           f"planned {planned:.4e} s")
+
+
+def usage(log, name):
+    """A figure of ngspice's 'rusage all', such as 'Total analysis time'."""
+    for line in log.splitlines():
+        if line.strip().startswith(name) and "=" in line:
+            return float(line.split("=")[1].split()[0])
+    raise RunError(f"the log gives no '{name}'")
+
+
+def trim_sources(code):
+    lines = []
+    for bit in range(3, -1, -1):
+        level = "{vddd}" if (code >> bit) & 1 else "0"
+        lines.append(f"vt{bit} t{bit}_s 0 {level}")
+        lines.append(f"rt{bit} t{bit}_s trim{bit} 50")
+    return "\n".join(lines)
+
+
+def pd_pwl(events_ns):
+    """PWL points for PD from (time_ns, high) events; PD starts high."""
+    points = ["0 {vddd}"]
+    level = "{vddd}"
+    for time_ns, high in events_ns:
+        points.append(f"{time_ns}n {level}")
+        level = "{vddd}" if high else "0"
+        points.append(f"{time_ns + EDGE_NS}n {level}")
+    return " ".join(points)
+
+
+def write_deck(folder, title, inputs, tstop_ns, trim_code, pd_events, measures="",
+               saves=""):
+    os.makedirs(folder, exist_ok=True)
+    root = os.getcwd()
+    text = DECK.format(
+        title=title,
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        top=top_level(root),
+        pd_pwl=pd_pwl(pd_events),
+        trim_sources=trim_sources(trim_code),
+        input_sources=inputs,
+        tstop=f"{tstop_ns:.1f}",
+        measures=measures,
+        saves=saves,
+    )
+    path = os.path.join(folder, "segment.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def simulate(folder):
+    """One ngspice run in its own folder; its log is segment.log."""
+    log = os.path.join(folder, "segment.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL).returncode
+    with open(log) as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if status != 0 or errors:
+        raise RunError(f"{folder}: ngspice exit {status}; {errors[:3]}")
+    return text
+
+
+def run_all(folders):
+    workers = max(1, min(len(folders), os.cpu_count() or 1))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(simulate, folders))
+
+
+def read_codes(folder, vddd):
+    """Codes read at each falling DRDY edge, with the edge times."""
+    path = os.path.join(folder, "codes.dat")
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: no code data")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2 + BITS:
+        raise RunError(f"{path}: expected {2 + BITS} columns")
+    time, drdy, bits = data[:, 0], data[:, 1], data[:, 2:]
+    high = drdy > vddd / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    codes, times = [], []
+    for index in falls:
+        # DOUT is steady for the whole DRDY strobe, so read it at the last
+        # point before the fall.
+        levels = bits[index] > vddd / 2
+        if np.any(np.abs(bits[index] - vddd / 2) < 0.3 * vddd):
+            raise RunError(f"{path}: DOUT between levels at {time[index]:.3e} s")
+        codes.append(int(sum(int(level) << (BITS - 1 - bit) for bit, level in enumerate(levels))))
+        times.append(float(time[index]))
+    return codes, times
+
+
+def figures(log, names):
+    """Values that the deck printed as 'name = value'."""
+    values = {}
+    for line in log.splitlines():
+        fields = line.replace("=", " = ").split()
+        if len(fields) >= 3 and fields[1] == "=" and fields[0] in names:
+            try:
+                values[fields[0]] = float(fields[2])
+            except ValueError:
+                raise RunError(f"unreadable value in '{line}'") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RunError(f"the deck printed no {missing}")
+    return values
+
+
+def mean_currents(folder, start, stop):
+    """Mean current of VDDA, VREFP, VREFN and VMC over [start, stop] s."""
+    path = os.path.join(folder, "currents.dat")
+    if not os.path.isfile(path):
+        raise RunError(f"{path}: no current data")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise RunError(f"{path}: expected 5 columns")
+    time = data[:, 0]
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise RunError(f"{path}: window {start:.3e} to {stop:.3e} s lies outside the run")
+    grid = np.linspace(start, stop, 200001)
+    return {name: float(np.mean(np.interp(grid, time, data[:, column])))
+            for column, name in enumerate(("vdda", "vrefp", "vrefn", "vmc"), start=1)}

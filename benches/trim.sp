@@ -1,0 +1,101 @@
+bogbean-sar trim bench: bridge DNL across the MSB-unit boundary for each Cc code
+* ----------------------------------------------------------------------------
+* trim.sp
+* Bridge DNL of every trim code, one mismatch sample
+* ----------------------------------------------------------------------------
+*
+* Each code runs the same 700 ns step: sample at VMC, step the 1 Cu bit up on
+* both sides, then the whole LSB segment and the P dummy down. The post script
+* turns the two steps into DNL_b and keeps the code with the least |DNL_b|.
+
+.param tedge=1n
+
+* Supplies and references through 50 Ohm
+vdda  vdda_s  0 {vdd}
+rdda  vdda_s  vdda  50
+vrp   vrefp_s 0 {vrefp}
+rrp   vrefp_s vrefp 50
+vrn   vrefn_s 0 {vrefn}
+rrn   vrefn_s vrefn 50
+vmcs  vmc_s   0 {vmc}
+rmc   vmc_s   vmc   50
+
+* Controls in place of the logic
+vsamp samp_s 0 pwl(0 {vdd} 50n {vdd} {50n+tedge} 0)
+rsamp samp_s sample 50
+vup   up_s   0 pwl(0 0 100n 0 {100n+tedge} {vdd})
+rup   up_s   up5 50
+vdn   dn_s   0 pwl(0 0 250n 0 {250n+tedge} {vdd})
+rdn   dn_s   dnl 50
+vpd   pd 0 0
+vzero zero 0 0
+
+* Trim word, stepped by the loop below
+.param trimcode=0
+vt3 t3_s 0 {vdd*floor(trimcode/8)}
+rt3 t3_s trim3 50
+vt2 t2_s 0 {vdd*(floor(trimcode/4)-2*floor(trimcode/8))}
+rt2 t2_s trim2 50
+vt1 t1_s 0 {vdd*(floor(trimcode/2)-2*floor(trimcode/4))}
+rt1 t1_s trim1 50
+vt0 t0_s 0 {vdd*(trimcode-2*floor(trimcode/2))}
+rt0 t0_s trim0 50
+
+* Top plates held at VMC through 100 GOhm, which stands in for the
+* sampling switch; its leak over 700 ns is below 0.001 LSB.
+rtopp topp vmc 100G
+rtopn topn vmc 100G
+
+* Array and its switches
+xdac topp topn vlp vln
++ bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd
++ bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bnd
++ ctp3 ctp2 ctp1 ctp0 ctn3 ctn2 ctn1 ctn0 0 cdac_array
+
+* MSB bits idle at VMC; bit 5 (1 Cu) steps up
+xbpp8 bp8 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
+xbpn8 bn8 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
+xbpp7 bp7 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
+xbpn7 bn7 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
+xbpp6 bp6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbpn6 bn6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbpp5 bp5 up5  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn5 bn5 zero up5  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+
+* LSB segment steps down
+xbpp4 bp4 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn4 bn4 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpp3 bp3 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn3 bn3 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpp2 bp2 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn2 bn2 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpp1 bp1 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn1 bn1 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xdmp  bpd dnl  vrefn vmc vdda 0 dummy_switch
+xdmn  bnd zero vrefn vmc vdda 0 dummy_switch
+
+* LSB-node resets and trim
+xrstp vlp sample pd vmc vdda 0 lsb_reset
+xrstn vln sample pd vmc vdda 0 lsb_reset
+xtrp ctp3 ctp2 ctp1 ctp0 trim3 trim2 trim1 trim0 vdda 0 trim_switch
+xtrn ctn3 ctn2 ctn1 ctn0 trim3 trim2 trim1 trim0 vdda 0 trim_switch
+
+.option method=gear reltol=1e-4
+.save v(topp) v(topn)
+.tran 1n 400n
+
+.control
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam trimcode = $code
+  reset
+  run
+  let vdiff = v(topp) - v(topn)
+  meas tran vd0 find vdiff at=95n
+  meas tran vd1 find vdiff at=245n
+  meas tran vd2 find vdiff at=395n
+  let step_msb = vd1 - vd0
+  let step_lsb = vd1 - vd2
+  echo "trim_step $code $&step_msb $&step_lsb"
+end
+.endc
+.end

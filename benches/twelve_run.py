@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# twelve_run.py
+# Twelve conversions across full scale on transistors
+# ----------------------------------------------------------------------------
+"""Twelve DC inputs from -0.90 to +0.90 V, one a conversion, run as three
+segments of four conversions, each with one lead-in conversion. The error is
+taken after a least-squares offset and gain fit."""
+
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from benches import converter  # noqa: E402
+from model.codes import write_codes  # noqa: E402
+from model.measure import fit_error_lsb  # noqa: E402
+
+INPUTS_V = np.linspace(-0.90, 0.90, 12)
+SEGMENTS = 3
+TRIM_CODE = 8
+LSB_V = 2.0 / 1024
+
+
+def main():
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    fclk = float(os.environ["SIGNOFF_FCLK"])
+    period = converter.conversion_period(fclk)
+    per_segment = len(INPUTS_V) // SEGMENTS
+    tstop_ns = converter.first_sample_ns(fclk) + 1e9 * period * (per_segment + 1) + 3e9 / fclk
+
+    folders = []
+    for segment in range(SEGMENTS):
+        values = INPUTS_V[segment * per_segment:(segment + 1) * per_segment]
+        # The lead-in converts the segment's first input once more.
+        inputs = converter.step_inputs([values[0], *values], fclk)
+        folder = os.path.join(os.environ["SIGNOFF_DIR"], f"segment{segment}")
+        converter.write_deck(folder, f"twelve segment {segment}", inputs, tstop_ns,
+                             TRIM_CODE, [(converter.RELEASE_NS, False)])
+        folders.append(folder)
+
+    converter.run_all(folders)
+
+    codes = []
+    for folder in folders:
+        segment_codes, times = converter.read_codes(folder, vddd)
+        if len(segment_codes) < per_segment + 1:
+            raise converter.RunError(f"{folder}: {len(segment_codes)} codes, "
+                                     f"{per_segment + 1} expected")
+        converter.check_timing(times[:per_segment + 1], fclk, folder)
+        codes.extend(segment_codes[1:per_segment + 1])
+
+    write_codes(os.path.join(os.environ["SIGNOFF_DIR"], "twelve_codes.txt"), codes,
+                note="inputs " + " ".join(f"{value:+.4f}" for value in INPUTS_V))
+
+    error, gain, offset = fit_error_lsb(INPUTS_V, codes)
+    ideal = 511.5 + INPUTS_V / LSB_V
+    print(f"max_err_lsb = {error:.3f}")
+    print(f"full_scale_v = {512 / gain:.4f}")
+    print(f"offset_lsb = {offset - 511.5:.3f}")
+    print(f"code_at_minus_0p9 = {codes[0]}")
+    print(f"code_at_plus_0p9 = {codes[-1]}")
+    print(f"max_ideal_diff_lsb = {np.max(np.abs(np.asarray(codes) - ideal)):.2f}")
+    print("codes: " + " ".join(str(code) for code in codes))
+
+
+if __name__ == "__main__":
+    main()

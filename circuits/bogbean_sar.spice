@@ -1,0 +1,102 @@
+* ----------------------------------------------------------------------------
+* bogbean_sar.spice
+* Top level of the 10-bit differential SAR converter
+* ----------------------------------------------------------------------------
+*
+* The benches include this file and instantiate it; it is no listed cell of
+* the signoff configuration, so that its blocks keep their own views. The
+* conversion control enters through d_cosim from build/rtl/sar_ctrl_cosim.so,
+* which make builds from rtl/.
+
+.subckt bogbean_sar VINP VINN VREFP VREFN VMC VDDA VSSA VDDD VSSD CLK PD
++ TRIM3 TRIM2 TRIM1 TRIM0
++ DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DRDY
+
+* ---- Sampling switches ------------------------------------------------------
+
+xsw_p VINP VINN topp sample VDDA VSSA bootstrap_switch
+xsw_n VINN VINP topn sample VDDA VSSA bootstrap_switch
+
+* ---- Capacitor array --------------------------------------------------------
+
+xdac topp topn vlp vln
++ bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd
++ bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bnd
++ ctp3 ctp2 ctp1 ctp0 ctn3 ctn2 ctn1 ctn0 VSSA cdac_array
+
+* ---- Bottom-plate switches --------------------------------------------------
+
+* Bit 8 carries 8 Cu and must settle 256 LSB within the low half-period. At
+* ss, 1.08 V and 0 C the VMC NMOS has only about 0.1 V of overdrive (44 kOhm
+* um), so its gate is 2 um; the reference switches have full overdrive and
+* need far less. Lower bits scale down to the minimum, and every LSB-segment
+* bit weighs 1/16 of its MSB twin, so those use the minimum too.
+xbp_p8 bp8 up8 dn8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
+xbp_n8 bn8 dn8 up8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
+xbp_p7 bp7 up7 dn7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
+xbp_n7 bn7 dn7 up7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
+xbp_p6 bp6 up6 dn6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbp_n6 bn6 dn6 up6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbp_p5 bp5 up5 dn5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_n5 bn5 dn5 up5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_p4 bp4 up4 dn4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_n4 bn4 dn4 up4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_p3 bp3 up3 dn3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_n3 bn3 dn3 up3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_p2 bp2 up2 dn2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_n2 bn2 dn2 up2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_p1 bp1 up1 dn1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_n1 bn1 dn1 up1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+
+* Dummies, one-sided after b1
+xdm_p bpd dmp VREFN VMC VDDA VSSA dummy_switch
+xdm_n bnd dmn VREFN VMC VDDA VSSA dummy_switch
+
+* ---- LSB-node resets and trim -----------------------------------------------
+
+xrst_p vlp sample PD VMC VDDA VSSA lsb_reset
+xrst_n vln sample PD VMC VDDA VSSA lsb_reset
+xtrim_p ctp3 ctp2 ctp1 ctp0 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_switch
+xtrim_n ctn3 ctn2 ctn1 ctn0 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_switch
+
+* ---- Comparator -------------------------------------------------------------
+
+xcmp topp topn cmpclk outp outn VDDA VSSA comparator
+
+* Kit cells at the comparator output load it as the logic's input does; the
+* unused side gets the same load, so that the latch stays balanced.
+xbuf_comp comp  outp VDDD VSSD sg13g2_buf_1
+xbuf_dump comp_unused outn VDDD VSSD sg13g2_buf_1
+
+* ---- Conversion control -----------------------------------------------------
+
+* Bridges at VDDD/2 with 100 ps edges
+acomp_in [CLK PD comp] [clk_d pd_d comp_d] bridge_in
+.model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2})
+
+adut [comp_d pd_d clk_d]
++ [sample_d cmpclk_d up8_d up7_d up6_d up5_d up4_d up3_d up2_d up1_d
++  dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dmp_d dmn_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
++  drdy_d] sar_ctrl_model
+.model sar_ctrl_model d_cosim simulation="$ROOT/build/rtl/sar_ctrl_cosim.so"
+
+aout [sample_d cmpclk_d up8_d up7_d up6_d up5_d up4_d up3_d up2_d up1_d
++  dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dmp_d dmn_d
++  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
++  drdy_d]
++ [sample cmpclk up8 up7 up6 up5 up4 up3 up2 up1
++  dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dmp dmn
++  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
++  DRDY] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+
+* ---- Wire loads -------------------------------------------------------------
+
+* Control lines run across the array to 16 switch cells.
+xpar_sample sample VSSA cparasitic c=10f
+xpar_cmpclk cmpclk VSSA cparasitic c=5f
+xpar_clk    CLK    VSSD cparasitic c=5f
+xpar_comp   comp   VSSD cparasitic c=3f
+
+.ends bogbean_sar
