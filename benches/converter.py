@@ -190,18 +190,48 @@ def write_deck(folder, title, inputs, tstop_ns, trim_code, pd_events, measures="
 
 
 def simulate(folder):
-    """One ngspice run in its own folder; its log is segment.log."""
-    log = os.path.join(folder, "segment.log")
+    """One ngspice run in its own folder; its log is segment.log.
+
+    A run that stops with "timestep too small" is run once more with the
+    trapezoidal method in place of Gear's. The stop comes at a comparator
+    decision in roughly one run in ten, at no fixed place, and a change of
+    method moves the time points off it. A second stop fails the run.
+    """
+    try:
+        return _simulate_once(folder, "segment.sp")
+    except TimestepError as first:
+        with open(os.path.join(folder, "segment.sp")) as handle:
+            text = handle.read()
+        if "method=gear " not in text:
+            raise RunError(str(first)) from None
+        with open(os.path.join(folder, "segment_trap.sp"), "w") as handle:
+            handle.write(text.replace("method=gear ", ""))
+        log = _simulate_once(folder, "segment_trap.sp")
+        return f"fallback: {first}\n" + log
+
+
+class TimestepError(RunError):
+    """ngspice stopped with 'timestep too small'."""
+
+
+def _simulate_once(folder, deck):
+    log = os.path.join(folder, deck.replace(".sp", ".log"))
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", "segment.sp"], cwd=folder,
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL).returncode
     with open(log) as handle:
         text = handle.read()
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if "timestep too small" in text.lower():
+        raise TimestepError(f"{folder}/{deck}: timestep too small")
     if status != 0 or errors:
-        raise RunError(f"{folder}: ngspice exit {status}; {errors[:3]}")
+        raise RunError(f"{folder}/{deck}: ngspice exit {status}; {errors[:3]}")
     return text
+
+
+def fallbacks(logs):
+    return sum(1 for log in logs if log.startswith("fallback:"))
 
 
 def run_all(folders):

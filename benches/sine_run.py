@@ -51,7 +51,7 @@ def main():
                              TRIM_CODE, [(converter.RELEASE_NS, False)])
         folders.append(folder)
 
-    converter.run_all(folders)
+    logs = converter.run_all(folders)
 
     codes = []
     charge = {name: 0.0 for name in supplies}
@@ -74,6 +74,7 @@ def main():
     powers = {name: abs(supplies[name] * charge[name] / window) for name in supplies}
     sndr = sndr_db(codes, CYCLES)
     print(f"sndr_db = {sndr:.2f}")
+    print(f"fallback_runs = {converter.fallbacks(logs)}")
     print(f"enob_bits = {(sndr - 1.76) / 6.02:.2f}")
     print(f"analog_power_uw = {1e6 * sum(powers.values()):.4f}")
     for name, power in powers.items():

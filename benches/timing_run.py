@@ -32,6 +32,7 @@ def main():
     rejected = converter.usage(log, "Rejected timepoints")
     conversions = tstop_ns * 1e-9 / period
     print(f"cpu_s = {cpu:.1f}")
+    print(f"fallback_runs = {converter.fallbacks([log])}")
     print(f"cpu_s_per_conversion = {cpu / conversions:.1f}")
     print(f"points_per_conversion = {points / conversions:.0f}")
     print(f"rejected_points = {rejected:.0f}")

@@ -40,7 +40,7 @@ def main():
                              TRIM_CODE, [(converter.RELEASE_NS, False)])
         folders.append(folder)
 
-    converter.run_all(folders)
+    logs = converter.run_all(folders)
 
     codes = []
     for folder in folders:
@@ -57,6 +57,7 @@ def main():
     error, gain, offset = fit_error_lsb(INPUTS_V, codes)
     ideal = 511.5 + INPUTS_V / LSB_V
     print(f"max_err_lsb = {error:.3f}")
+    print(f"fallback_runs = {converter.fallbacks(logs)}")
     print(f"full_scale_v = {512 / gain:.4f}")
     print(f"offset_lsb = {offset - 511.5:.3f}")
     print(f"code_at_minus_0p9 = {codes[0]}")

@@ -9,8 +9,6 @@ the clock runs and the logic is held in reset."""
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.getcwd())
 
 from benches import converter  # noqa: E402
@@ -53,6 +51,7 @@ def main():
 
     pd_current = sum(abs(current) for current in currents.values())
     print(f"pd_current_na = {1e9 * pd_current:.3f}")
+    print(f"fallback_runs = {converter.fallbacks([log])}")
     for name, current in currents.items():
         print(f"pd_current_{name}_na = {1e9 * abs(current):.3f}")
     print(f"start_us = {1e6 * (times['sample_time'] - times['release_time']):.4f}")

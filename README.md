@@ -1,0 +1,76 @@
+<!--
+  ----------------------------------------------------------------------------
+  README.md
+  The bogbean-sar converter macro and how to build it
+  ----------------------------------------------------------------------------
+-->
+
+# bogbean-sar
+
+bogbean-sar is a 10-bit, 200 kS/s fully differential SAR ADC hard macro on
+IHP SG13G2 for a wearable biopotential acquisition chip. Its C-DAC is split
+by an oversized bridge capacitor Ca, with a 4-bit trim array Cc on the
+LSB-segment node, and it switches its bottom plates around VMC. It works from
+1.08 to 1.32 V on sg13_lv devices over 0 to 70 C. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
+
+## 1. Block diagram
+
+The diagram shows the P side; the N side mirrors it onto the same
+comparator.
+
+```
+VINP --[bootstrap_switch]--+-- topp ----------------------> comparator --> sar_ctrl (d_cosim)
+                           |  MSB 8,4,2,1 Cu --> bp8..bp5     ^   |          CLK, PD in
+                           Ca                                 |   +--------> DOUT[9:0], DRDY
+                           |  LSB 8,4,2,1 Cu --> bp4..bp1     |
+                           |  dummy 1 Cu     --> bpd       cmpclk
+                          vlp -- lsb_reset (VMC), trim_switch (TRIM[3:0])
+bit nodes  <-- bp_switch (VREFP, VREFN or VMC), one per bit and side
+dummy node <-- dummy_switch (VMC or VREFN), one per side
+```
+
+Every block is one file under circuits/. The top level
+circuits/bogbean_sar.spice joins them with the logic, which enters ngspice
+through d_cosim from rtl/sar_ctrl.sv.
+
+## 2. Results
+
+The table below holds the figure of each row of the specification from the
+signoff run named. Every transistor figure comes from the schematic, with
+estimated wire loads and the C-DAC as schematic capacitors; the array is not
+drawn yet, so none comes from an extracted layout.
+
+TABLE
+
+## 3. Use
+
+`make` builds the logic model and converts the -1 dBFS sine at tt, printing
+the SNDR, the analog power and the 64 codes. `make check` builds everything
+from source, lints and tests the logic, runs pytest, runs `signoff run
+signoff/bogbean_sar.toml` and prints signoff/pending. `.ci/run` installs what
+the checks use and calls `make check`. `make timing` runs the four-conversion
+timing bench, and `python3 doc/plots.py` redraws the datasheet's plots after
+a signoff run.
+
+The project needs these tools:
+
+- `signoff`, the project's sign-off command. Its last line is the verdict:
+  only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is listed in signoff/pending.
+- ngspice 45 with XSPICE d_cosim, and the IHP SG13G2 kit under $PDK_ROOT.
+- Verilator (the d_cosim library is built by `ngspice vlnggen`) and Icarus
+  Verilog.
+- Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
+
+## 4. Repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit a block, and the top level |
+| rtl/ | Conversion control and its d_cosim wrapper |
+| benches/ | ngspice decks and the scripts that run and read them |
+| model/ | Code files, SNDR, fit error, DNL and the trim procedure |
+| signoff/ | Configuration, the locked limits and the pending list |
+| tests/ | pytest cases, test inputs (cases/) and the logic bench (logic/) |
+| doc/ | Datasheet, design review, design notes and plots |
