@@ -240,6 +240,26 @@ def run_all(folders):
         return list(pool.map(simulate, folders))
 
 
+def run_segments(title, inputs_by_segment, tstop_ns, trim_code):
+    """Writes and runs one deck a segment, each released from power-down."""
+    folders = []
+    for index, inputs in enumerate(inputs_by_segment):
+        folder = os.path.join(os.environ["SIGNOFF_DIR"], f"segment{index}")
+        write_deck(folder, f"{title} segment {index}", inputs, tstop_ns, trim_code,
+                   [(RELEASE_NS, False)])
+        folders.append(folder)
+    return folders, run_all(folders)
+
+
+def segment_codes(folder, vddd, count):
+    """The codes of a segment's conversions after its lead-in, and the DRDY
+    times of all of them, lead-in first."""
+    codes, times = read_codes(folder, vddd)
+    if len(codes) < count + 1:
+        raise RunError(f"{folder}: {len(codes)} codes, {count + 1} expected")
+    return codes[1:count + 1], times[:count + 1]
+
+
 def read_codes(folder, vddd):
     """Codes read at each falling DRDY edge, with the edge times."""
     path = os.path.join(folder, "codes.dat")

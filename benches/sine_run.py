@@ -39,29 +39,22 @@ def main():
     tstop_ns = (converter.RELEASE_NS + 1e9 * period * (per_segment + 1.5)
                 + 3e9 / fclk)
 
-    folders = []
+    segments = []
     for segment in range(SEGMENTS):
         # Shift the input phase so that the segments join into one record.
         first = segment * per_segment - 1
         phase = 360.0 * frequency * first * period
-        inputs = (f"vinp vinp_s 0 sin({{vmc}} {amplitude} {frequency} 0 0 {phase:.6f})\n"
-                  f"vinn vinn_s 0 sin({{vmc}} {-amplitude} {frequency} 0 0 {phase:.6f})")
-        folder = os.path.join(os.environ["SIGNOFF_DIR"], f"segment{segment}")
-        converter.write_deck(folder, f"sine segment {segment}", inputs, tstop_ns,
-                             TRIM_CODE, [(converter.RELEASE_NS, False)])
-        folders.append(folder)
-
-    logs = converter.run_all(folders)
+        segments.append(
+            f"vinp vinp_s 0 sin({{vmc}} {amplitude} {frequency} 0 0 {phase:.6f})\n"
+            f"vinn vinn_s 0 sin({{vmc}} {-amplitude} {frequency} 0 0 {phase:.6f})")
+    folders, logs = converter.run_segments("sine", segments, tstop_ns, TRIM_CODE)
 
     codes = []
     charge = {name: 0.0 for name in supplies}
     window = 0.0
     for folder in folders:
-        segment_codes, times = converter.read_codes(folder, vddd)
-        if len(segment_codes) < per_segment + 1:
-            raise converter.RunError(f"{folder}: {len(segment_codes)} codes, "
-                                     f"{per_segment + 1} expected")
-        codes.extend(segment_codes[1:per_segment + 1])
+        measured, times = converter.segment_codes(folder, vddd, per_segment)
+        codes.extend(measured)
         start, stop = times[0], times[0] + per_segment * period
         currents = converter.mean_currents(folder, start, stop)
         for name in supplies:

@@ -30,26 +30,18 @@ def main():
     per_segment = len(INPUTS_V) // SEGMENTS
     tstop_ns = converter.first_sample_ns(fclk) + 1e9 * period * (per_segment + 1) + 3e9 / fclk
 
-    folders = []
+    # Each segment's lead-in converts its first input once more.
+    segments = []
     for segment in range(SEGMENTS):
         values = INPUTS_V[segment * per_segment:(segment + 1) * per_segment]
-        # The lead-in converts the segment's first input once more.
-        inputs = converter.step_inputs([values[0], *values], fclk)
-        folder = os.path.join(os.environ["SIGNOFF_DIR"], f"segment{segment}")
-        converter.write_deck(folder, f"twelve segment {segment}", inputs, tstop_ns,
-                             TRIM_CODE, [(converter.RELEASE_NS, False)])
-        folders.append(folder)
-
-    logs = converter.run_all(folders)
+        segments.append(converter.step_inputs([values[0], *values], fclk))
+    folders, logs = converter.run_segments("twelve", segments, tstop_ns, TRIM_CODE)
 
     codes = []
     for folder in folders:
-        segment_codes, times = converter.read_codes(folder, vddd)
-        if len(segment_codes) < per_segment + 1:
-            raise converter.RunError(f"{folder}: {len(segment_codes)} codes, "
-                                     f"{per_segment + 1} expected")
-        converter.check_timing(times[:per_segment + 1], fclk, folder)
-        codes.extend(segment_codes[1:per_segment + 1])
+        measured, times = converter.segment_codes(folder, vddd, per_segment)
+        converter.check_timing(times, fclk, folder)
+        codes.extend(measured)
 
     write_codes(os.path.join(os.environ["SIGNOFF_DIR"], "twelve_codes.txt"), codes,
                 note="inputs " + " ".join(f"{value:+.4f}" for value in INPUTS_V))

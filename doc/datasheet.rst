@@ -100,9 +100,9 @@ start of the next sampling phase.
 
 The top plates are sampled with their parasitic capacitance, while the DAC
 steps are divided by it, so the full scale is 1.0 V x 16 Cu / (15 Cu +
-15/16 Ca + Cpt). On transistors the full scale is FULL_SCALE, from the
+15/16 Ca + Cpt). On transistors the full scale is 0.979 V, from the
 offset and gain fit of the twelve-conversion bench (signoff run, all three
-corners). Inputs beyond it clip.
+corners, schematic). Inputs beyond it clip.
 
 3.3 Trim
 --------
@@ -139,7 +139,68 @@ figure measured and the run that made it. Every transistor figure is from
 the schematic with estimated wire loads. Rows whose bench is not built yet
 are listed in section 6.
 
-TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 12 24
+
+   * - Figure
+     - Limit
+     - Measured
+     - Corner
+     - Run (schematic)
+   * - SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
+     - at least 54 dB
+     - 61.53 dB
+     - tt
+     - signoff run, sine
+   * - Analog power at 200 kS/s (VDDA 0.251, VREFP 0.142, VREFN 0, VMC 0.0001 uW)
+     - at most 3 uW
+     - 0.393 uW
+     - tt
+     - signoff run, sine
+   * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
+     - at most 2 LSB
+     - 0.48 / 0.48 / 0.72 LSB
+     - tt / ss_cold / ff_hot
+     - signoff run, twelve
+   * - Full scale from the same fit
+     - none
+     - 0.979 V
+     - all three
+     - signoff run, twelve
+   * - Bridge residual at the kept trim code, worst of 10 mismatch samples
+     - at most 0.25 LSB
+     - 0.098 LSB
+     - ss_cold
+     - signoff run, trim
+   * - Power-down current, VDDA, VREFP, VREFN and VMC
+     - at most 100 nA
+     - 68.5 nA (tt 1.7 nA)
+     - ff_hot
+     - signoff run, wake
+   * - Release of PD to the first SAMPLE rise
+     - at most 2 us
+     - 0.794 us
+     - all three
+     - signoff run, wake; tt by signoff sim
+   * - First code after release against the settled code
+     - at most 1 LSB
+     - 0 LSB
+     - all three
+     - signoff run, wake; tt by signoff sim
+   * - Comparator input-referred noise (.noise estimate, stretch row)
+     - at most 0.5 mV
+     - 0.19 / 0.22 / 0.26 mV
+     - ss_cold / tt / ff_hot
+     - signoff run, comp_noise
+
+The comparator noise is a .noise estimate of the preamplifier frozen at
+mid-integration, integrated over the integrator's noise bandwidth, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The power-down design target of 50 nA at ff_hot is missed at
+68.5 nA, within the 100 nA limit. Of that, 61.9 nA flows from VDDA and
+3.3 nA each from VREFN and VMC; the share of each block has not been
+measured.
 
 5. Plots
 ========
@@ -168,4 +229,21 @@ makes them from the run folder of a signoff run.
 The rows below are not met or not measured yet, and stand in
 signoff/pending with their reasons.
 
-OPEN
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - SNDR and DNL over 500 mismatch instances (model)
+     - The Python model is not built yet.
+   * - Model against transistors on the twelve-conversion bench
+     - Waits for the model.
+   * - Routed logic: setup and hold slack, violations
+     - The stock-flow script is not built yet.
+   * - Drawn and extracted C-DAC array
+     - Not drawn yet; every figure here is from the schematic.
+   * - Planted faults (two in circuits, one in the layout, one in the logic)
+     - Not built yet.
+   * - Block benches at the specification's crossings
+     - Not run yet.

@@ -50,6 +50,19 @@ and the twelve-conversion record as three segments of five. No single run
 exceeds 15 CPU minutes. The sine bench took 9.5 minutes of wall time and 56
 CPU minutes on 8 cores.
 
+1.4 Timestep stops at a comparator decision
+-------------------------------------------
+
+Two whole-converter runs of about forty-five stopped with "timestep too
+small; cause unrecorded" about 8 ns after a CMPCLK rise, while the
+comparator resolved: one sine segment at 29.2 us and the wake bench at tt
+at 19.6 us in the first signoff run. The second case repeats exactly from
+its deck, and any change of method, tolerance or step limit, or a wire load
+moved on the comparator output, lets it pass, so no one node is at fault.
+The benches now run such a segment once more with the trapezoidal method,
+and print fallback_runs; a second stop fails the bench. The wake bench at
+tt passed that way in a signoff sim run (fallback_runs = 1).
+
 2. Capacitor array and trim
 ===========================
 
@@ -108,7 +121,16 @@ discharge cut the error to about 0.04 LSB. Power-down leakage was 7.4 nA a
 switch at ff_hot until the PMOS that are off in hold were lengthened, and
 is now 1.95 nA.
 
-3.4 Hold leakage at ff_hot
+3.4 Junction areas
+-------------------
+
+The kit's MOS subcircuits compute source and drain areas when none are
+given. An operating point of the whole converter shows, for example, 0.68
+um2 on each side of the 2 um VMC switch of bit 8 and 1.02 um2 on the input
+side of the 3 um sampling switch (two fingers, shared drain), so the
+schematics carry their junctions.
+
+3.5 Hold leakage at ff_hot
 --------------------------
 
 The sampling switch (3/0.13 um) leaks about 1 nA/um at 70 C. With the held

@@ -81,7 +81,7 @@ def trim_dnl(spec, out):
     axis.axhspan(-0.25, 0.25, color="green", alpha=0.08)
     axis.set_xlabel("trim code (Cc)")
     axis.set_ylabel("bridge DNL (LSB)")
-    axis.set_title("Bridge DNL by trim code, ss_cold mismatch samples (signoff run, schematic)")
+    axis.set_title("Bridge DNL by trim code, ss_cold, 10 mismatch samples\n(signoff run, schematic)")
     axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)

@@ -41,7 +41,27 @@ signoff run named. Every transistor figure comes from the schematic, with
 estimated wire loads and the C-DAC as schematic capacitors; the array is not
 drawn yet, so none comes from an extracted layout.
 
-TABLE
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 61.53 dB | tt | schematic | signoff run, sine |
+| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.393 uW | tt | schematic | signoff run, sine |
+| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.48, 0.48, 0.72 LSB | tt, ss_cold, ff_hot | schematic | signoff run, twelve |
+| Full scale from the same fit (design review R2) | none | 0.979 V | all three | schematic | signoff run, twelve |
+| bridge_residual: worst of 10 mismatch samples at the kept code | at most 0.25 LSB | 0.098 LSB | ss_cold | schematic | signoff run, trim |
+| pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 68.5 nA | ff_hot | schematic, array not extracted | signoff run, wake |
+| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | schematic | signoff run, wake (tt: signoff sim) |
+| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | schematic | signoff run, wake (tt: signoff sim) |
+| comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run, comp_noise |
+| logic_bench: failed checks of the RTL bench | 0 | 0 | none | Icarus | signoff run, logic |
+| logic_reset: unknown outputs after reset | 0 | 0 | none | Icarus | signoff run, logic |
+| sndr, sndr_stretch, dnl | model rows | not measured | | model not built | signoff/pending |
+| model_agreement | at most 1 LSB | not measured | | model not built | signoff/pending |
+| flow_setup_slack, flow_hold_slack, flow_violations | flow rows | not measured | | flow not built | signoff/pending |
+
+The wake bench at tt stopped with "timestep too small" in the signoff run
+and gave no value there; its figures at tt come from a signoff sim run of the
+same bench, whose fallback run with the trapezoidal method completed (design
+notes, section 1.4).
 
 ## 3. Use
 
