@@ -135,7 +135,8 @@ periods after the release.
 ==================
 
 The table below gives each figure of the specification with its limit, the
-figure measured and the run that made it. Every transistor figure is from
+figure measured and the run that made it, the signoff run of .ci/run on a
+clean clone. Every transistor figure is from
 the schematic with estimated wire loads. Rows whose bench is not built yet
 are listed in section 6.
 
@@ -182,12 +183,12 @@ are listed in section 6.
      - at most 2 us
      - 0.794 us
      - all three
-     - signoff run, wake; tt by signoff sim
+     - signoff run, wake
    * - First code after release against the settled code
      - at most 1 LSB
      - 0 LSB
      - all three
-     - signoff run, wake; tt by signoff sim
+     - signoff run, wake
    * - Comparator input-referred noise (.noise estimate, stretch row)
      - at most 0.5 mV
      - 0.19 / 0.22 / 0.26 mV

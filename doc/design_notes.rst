@@ -48,7 +48,9 @@ conversion, with 3787 rejected time points in all, on 462 transistors and
 eight segments of nine conversions (one lead-in), each about 6 CPU minutes,
 and the twelve-conversion record as three segments of five. No single run
 exceeds 15 CPU minutes. The sine bench took 9.5 minutes of wall time and 56
-CPU minutes on 8 cores.
+CPU minutes on 8 cores. The whole of .ci/run (make check) on a clean clone
+with an empty HOME took 16.5 minutes of wall time and 123 CPU minutes on 8
+cores, so a machine with 2 cores needs a little over an hour.
 
 1.4 Timestep stops at a comparator decision
 -------------------------------------------
@@ -61,7 +63,7 @@ its deck, and any change of method, tolerance or step limit, or a wire load
 moved on the comparator output, lets it pass, so no one node is at fault.
 The benches now run such a segment once more with the trapezoidal method,
 and print fallback_runs; a second stop fails the bench. The wake bench at
-tt passed that way in a signoff sim run (fallback_runs = 1).
+tt passes that way in the signoff run of .ci/run (fallback_runs = 1).
 
 2. Capacitor array and trim
 ===========================

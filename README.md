@@ -37,7 +37,7 @@ through d_cosim from rtl/sar_ctrl.sv.
 ## 2. Results
 
 The table below holds the figure of each row of the specification from the
-signoff run named. Every transistor figure comes from the schematic, with
+signoff run that .ci/run made on a clean clone. Every transistor figure comes from the schematic, with
 estimated wire loads and the C-DAC as schematic capacitors; the array is not
 drawn yet, so none comes from an extracted layout.
 
@@ -49,8 +49,8 @@ drawn yet, so none comes from an extracted layout.
 | Full scale from the same fit (design review R2) | none | 0.979 V | all three | schematic | signoff run, twelve |
 | bridge_residual: worst of 10 mismatch samples at the kept code | at most 0.25 LSB | 0.098 LSB | ss_cold | schematic | signoff run, trim |
 | pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 68.5 nA | ff_hot | schematic, array not extracted | signoff run, wake |
-| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | schematic | signoff run, wake (tt: signoff sim) |
-| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | schematic | signoff run, wake (tt: signoff sim) |
+| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | schematic | signoff run, wake |
+| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | schematic | signoff run, wake |
 | comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run, comp_noise |
 | logic_bench: failed checks of the RTL bench | 0 | 0 | none | Icarus | signoff run, logic |
 | logic_reset: unknown outputs after reset | 0 | 0 | none | Icarus | signoff run, logic |
@@ -58,10 +58,9 @@ drawn yet, so none comes from an extracted layout.
 | model_agreement | at most 1 LSB | not measured | | model not built | signoff/pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow rows | not measured | | flow not built | signoff/pending |
 
-The wake bench at tt stopped with "timestep too small" in the signoff run
-and gave no value there; its figures at tt come from a signoff sim run of the
-same bench, whose fallback run with the trapezoidal method completed (design
-notes, section 1.4).
+The wake bench at tt stops with "timestep too small" at a comparator
+decision, and its figures at tt come from the fallback run with the
+trapezoidal method that the bench then makes (design notes, section 1.4).
 
 ## 3. Use
 
@@ -84,6 +83,8 @@ The project needs these tools:
 - Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
 
 ## 4. Repository
+
+The repository holds the folders below.
 
 | Folder | Contents |
 |---|---|
