@@ -62,10 +62,10 @@ xadc vinp vinn vrefp vrefn vmc vdda 0 vddd 0 clk pd trim3 trim2 trim1 trim0
 * start it at OUTP low, as noise would put it in one state or the other.
 .ic v(xadc.outp)=0 v(xadc.outn)={{vdd}}
 
-* The array's top plates, the bootstrap nodes and the open trim capacitors
-* have no DC path but subthreshold leakage, and the operating point fails
-* on them. 1 TOhm from every node to ground mends it; on a top plate it
-* moves the held charge by under 0.001 LSB over a conversion.
+* The array's top plates and the open trim capacitors have no DC path but
+* subthreshold leakage, and the operating point failed with them. 1 TOhm
+* from every node to ground mends it; on a top plate it moves the held
+* charge by under 0.001 LSB over a conversion.
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3)
 + v(dout2) v(dout1) v(dout0) i(vdda) i(vrp) i(vrn) i(vmcs) {saves}

@@ -20,9 +20,8 @@ schematic.
 
 The first sine run lost two of eight segments. One failed its operating
 point (gmin and source stepping, then the transient operating point), the
-other stopped with "timestep too small" 29 us into the run. The top plates,
-the open trim capacitors and the bootstrap nodes have no DC path but
-subthreshold leakage. The decks now set ``rshunt=1e12``: 1 TOhm from every
+other stopped with "timestep too small" 29 us into the run. The top plates
+and the open trim capacitors have no DC path but subthreshold leakage. The decks now set ``rshunt=1e12``: 1 TOhm from every
 node to ground. On a top plate at 0.5 V it draws 0.5 pA, which moves the
 held charge by under 0.001 LSB in a conversion, and it adds well under 1 nA
 to the power-down current. The rerun converted all 64 samples.
