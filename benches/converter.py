@@ -193,9 +193,10 @@ def simulate(folder):
     """One ngspice run in its own folder; its log is segment.log.
 
     A run that stops with "timestep too small" is run once more with the
-    trapezoidal method in place of Gear's. The stop comes at a comparator
-    decision in roughly one run in ten, at no fixed place, and a change of
-    method moves the time points off it. A second stop fails the run.
+    trapezoidal method in place of Gear's. The stop came at a comparator
+    decision in two of about forty-five runs, at no fixed place, and a
+    change of method moves the time points off it. A second stop fails the
+    run.
     """
     try:
         return _simulate_once(folder, "segment.sp")
