@@ -300,17 +300,48 @@ def figures(log, names):
     return values
 
 
-def mean_currents(folder, start, stop):
-    """Mean current of VDDA, VREFP, VREFN and VMC over [start, stop] s."""
+SUPPLIES = ("vdda", "vrefp", "vrefn", "vmc")
+
+
+def window_charge(time, current, start, stop):
+    """Charge of one source over [start, stop] s on the solver's own points.
+
+    ngspice gives a source's current into its positive terminal, so a source
+    that delivers charge reads negative. The current is taken as linear
+    between time points, the rule the trapezoid integral assumes, and each
+    sign change is cut at its zero so that the two parts stay exact. Returns
+    (drawn, sourced, returned): the net charge drawn from the source, the
+    charge it delivered and the charge it took back, the last two positive.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise RunError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+
+    # Window ends and zero crossings as extra points
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    crossing = np.nonzero(values[:-1] * values[1:] < 0)[0]
+    fraction = values[crossing] / (values[crossing] - values[crossing + 1])
+    zeros = points[crossing] + fraction * (points[crossing + 1] - points[crossing])
+    points = np.insert(points, crossing + 1, zeros)
+    values = np.insert(values, crossing + 1, 0.0)
+
+    widths = np.diff(points)
+    middles = 0.5 * (values[1:] + values[:-1])
+    sourced = float(np.sum(widths * np.maximum(-middles, 0.0)))
+    returned = float(np.sum(widths * np.maximum(middles, 0.0)))
+    return sourced - returned, sourced, returned
+
+
+def supply_charges(folder, start, stop):
+    """window_charge of VDDA, VREFP, VREFN and VMC over [start, stop] s."""
     path = os.path.join(folder, "currents.dat")
     if not os.path.isfile(path):
         raise RunError(f"{path}: no current data")
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 5:
-        raise RunError(f"{path}: expected 5 columns")
-    time = data[:, 0]
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise RunError(f"{path}: window {start:.3e} to {stop:.3e} s lies outside the run")
-    grid = np.linspace(start, stop, 200001)
-    return {name: float(np.mean(np.interp(grid, time, data[:, column])))
-            for column, name in enumerate(("vdda", "vrefp", "vrefn", "vmc"), start=1)}
+    if data.ndim != 2 or data.shape[1] != 1 + len(SUPPLIES):
+        raise RunError(f"{path}: expected {1 + len(SUPPLIES)} columns")
+    return {name: window_charge(data[:, 0], data[:, column], start, stop)
+            for column, name in enumerate(SUPPLIES, start=1)}

@@ -9,6 +9,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 
 from benches import converter  # noqa: E402
@@ -49,22 +51,23 @@ def main():
             f"vinn vinn_s 0 sin({{vmc}} {-amplitude} {frequency} 0 0 {phase:.6f})")
     folders, logs = converter.run_segments("sine", segments, tstop_ns, TRIM_CODE)
 
+    # Charge of each supply: drawn, sourced, returned
     codes = []
-    charge = {name: 0.0 for name in supplies}
+    charge = {name: np.zeros(3) for name in supplies}
     window = 0.0
     for folder in folders:
         measured, times = converter.segment_codes(folder, vddd, per_segment)
         codes.extend(measured)
         start, stop = times[0], times[0] + per_segment * period
-        currents = converter.mean_currents(folder, start, stop)
-        for name in supplies:
-            charge[name] += currents[name] * (stop - start)
+        for name, parts in converter.supply_charges(folder, start, stop).items():
+            charge[name] += parts
         window += stop - start
+    conversions = window / period
 
     write_codes(os.path.join(os.environ["SIGNOFF_DIR"], "sine_codes.txt"), codes,
                 note=f"sine {frequency:.1f} Hz, {LEVEL_DBFS} dBFS, trim {TRIM_CODE}")
 
-    powers = {name: abs(supplies[name] * charge[name] / window) for name in supplies}
+    powers = {name: abs(supplies[name] * charge[name][0] / window) for name in supplies}
     sndr = sndr_db(codes, CYCLES)
     print(f"sndr_db = {sndr:.2f}")
     print(f"fallback_runs = {converter.fallbacks(logs)}")
@@ -72,6 +75,13 @@ def main():
     print(f"analog_power_uw = {1e6 * sum(powers.values()):.4f}")
     for name, power in powers.items():
         print(f"power_{name}_uw = {1e6 * power:.4f}")
+    # A reference can source charge in one phase and take it back in another,
+    # so its net figure alone hides how hard it is worked.
+    for name in ("vrefp", "vrefn", "vmc"):
+        drawn, sourced, returned = 1e15 * charge[name] / conversions
+        print(f"charge_{name}_drawn_fc = {drawn:.3f}")
+        print(f"charge_{name}_sourced_fc = {sourced:.3f}")
+        print(f"charge_{name}_returned_fc = {returned:.3f}")
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
     if not math.isfinite(sndr):

@@ -43,8 +43,9 @@ def main():
     log = converter.run_all([folder])[0]
 
     times = converter.figures(log, ["release_time", "sample_time"])
-    currents = converter.mean_currents(folder, 1e-9 * (POWER_DOWN_NS - 3000.0),
-                                       1e-9 * POWER_DOWN_NS)
+    start, stop = 1e-9 * (POWER_DOWN_NS - 3000.0), 1e-9 * POWER_DOWN_NS
+    charges = converter.supply_charges(folder, start, stop)
+    currents = {name: parts[0] / (stop - start) for name, parts in charges.items()}
     codes, _ = converter.read_codes(folder, vddd)
     if len(codes) < CONVERSIONS:
         raise converter.RunError(f"{folder}: {len(codes)} codes, {CONVERSIONS} expected")

@@ -57,21 +57,62 @@ def test_segment_drops_the_lead_in(tmp_path):
         converter.segment_codes(tmp_path, VDDD, 5)
 
 
-def test_mean_currents_known_answer(tmp_path):
+def test_supply_charges_known_answer(tmp_path):
     time = np.linspace(0, 10e-6, 1001)
-    # VDDA draws 1 uA for the first half and 3 uA for the second: 2 uA mean.
+    # VDDA draws 1 uA for the first half and 3 uA for the second: 20 pC.
     vdda = np.where(time < 5e-6, -1e-6, -3e-6)
     data = np.column_stack([time, vdda, np.full_like(time, -2e-7),
                             np.zeros_like(time), np.full_like(time, 4e-9)])
     np.savetxt(tmp_path / "currents.dat", data, header="time i(vdda) i(vrp) i(vrn) i(vmcs)",
                comments="")
-    currents = converter.mean_currents(tmp_path, 0.0, 10e-6)
-    assert currents["vdda"] == pytest.approx(-2e-6, rel=1e-3)
-    assert currents["vrefp"] == pytest.approx(-2e-7)
-    assert currents["vmc"] == pytest.approx(4e-9)
-    assert converter.mean_currents(tmp_path, 6e-6, 9e-6)["vdda"] == pytest.approx(-3e-6)
+    charges = converter.supply_charges(tmp_path, 0.0, 10e-6)
+    assert charges["vdda"][0] == pytest.approx(20e-12, rel=1e-3)
+    assert charges["vrefp"] == pytest.approx((2e-12, 2e-12, 0.0))
+    assert charges["vmc"] == pytest.approx((-4e-14, 0.0, 4e-14))
+    assert converter.supply_charges(tmp_path, 6e-6, 9e-6)["vdda"][0] == pytest.approx(9e-12)
     with pytest.raises(converter.RunError, match="outside"):
-        converter.mean_currents(tmp_path, 5e-6, 11e-6)
+        converter.supply_charges(tmp_path, 5e-6, 11e-6)
+
+
+def pulse_train(count, period, width, height, offset):
+    """Solver-like points of a train of triangular current pulses, each of
+    charge height x width / 2, placed off any uniform grid."""
+    time, current = [0.0], [0.0]
+    for index in range(count):
+        start = offset + index * period
+        time += [start, start + width / 2, start + width]
+        current += [0.0, height, 0.0]
+    time.append(count * period + offset)
+    current.append(0.0)
+    return np.array(time), np.array(current)
+
+
+def test_narrow_pulses_between_grid_points_keep_their_charge():
+    # 100 pulses of 0.1 ns and -20 uA (1 fC each) every 400 ns, off the
+    # 0.2 ns steps of a uniform grid of 200001 points over 40 us: the grid
+    # samples them at a few phases only, the solver's points give 100 fC.
+    time, current = pulse_train(100, 400e-9, 0.1e-9, -20e-6, 13.37e-9)
+    drawn, sourced, returned = converter.window_charge(time, current, 0.0, time[-1])
+    assert drawn == pytest.approx(100e-15, rel=1e-9)
+    assert sourced == pytest.approx(100e-15, rel=1e-9)
+    assert returned == 0.0
+    grid = np.linspace(0.0, time[-1], 200001)
+    on_grid = -np.mean(np.interp(grid, time, current)) * time[-1]
+    assert abs(on_grid - 100e-15) > 10e-15
+
+
+def test_sourced_and_returned_charge_cut_at_zero():
+    # +1 uA to -1 uA in a straight line over 2 ns: 0.5 fC returned, then
+    # 0.5 fC sourced, net zero; a swapped sign would read them the other way.
+    time = np.array([0.0, 2e-9])
+    current = np.array([1e-6, -1e-6])
+    drawn, sourced, returned = converter.window_charge(time, current, 0.0, 2e-9)
+    assert drawn == pytest.approx(0.0, abs=1e-24)
+    assert returned == pytest.approx(0.5e-15)
+    assert sourced == pytest.approx(0.5e-15)
+    # The first nanosecond alone: only the returned part
+    drawn, sourced, returned = converter.window_charge(time, current, 0.0, 1e-9)
+    assert (drawn, sourced, returned) == pytest.approx((-0.5e-15, 0.0, 0.5e-15))
 
 
 def test_figures_need_every_name():
