@@ -4,7 +4,8 @@
 # ----------------------------------------------------------------------------
 """Twelve DC inputs from -0.90 to +0.90 V, one a conversion, run as three
 segments of four conversions, each with one lead-in conversion. The error is
-taken after a least-squares offset and gain fit."""
+taken after a least-squares offset and gain fit. A fourth segment converts
++1.2 V and -1.2 V, beyond full scale, which must clip to 1023 and 0."""
 
 import os
 import sys
@@ -21,6 +22,7 @@ INPUTS_V = np.linspace(-0.90, 0.90, 12)
 SEGMENTS = 3
 TRIM_CODE = 8
 LSB_V = 2.0 / 1024
+OVER_RANGE = (("plus_1p2", 1.2, 1023), ("minus_1p2", -1.2, 0))
 
 
 def main():
@@ -35,13 +37,17 @@ def main():
     for segment in range(SEGMENTS):
         values = INPUTS_V[segment * per_segment:(segment + 1) * per_segment]
         segments.append(converter.step_inputs([values[0], *values], fclk))
+    over_inputs = [value for _, value, _ in OVER_RANGE]
+    segments.append(converter.step_inputs([over_inputs[0], *over_inputs], fclk))
     folders, logs = converter.run_segments("twelve", segments, tstop_ns, TRIM_CODE)
 
     codes = []
-    for folder in folders:
+    for folder in folders[:SEGMENTS]:
         measured, times = converter.segment_codes(folder, vddd, per_segment)
         converter.check_timing(times, fclk, folder)
         codes.extend(measured)
+    over_codes, times = converter.segment_codes(folders[SEGMENTS], vddd, len(OVER_RANGE))
+    converter.check_timing(times, fclk, folders[SEGMENTS])
 
     write_codes(os.path.join(os.environ["SIGNOFF_DIR"], "twelve_codes.txt"), codes,
                 note="inputs " + " ".join(f"{value:+.4f}" for value in INPUTS_V))
@@ -56,6 +62,11 @@ def main():
     print(f"code_at_plus_0p9 = {codes[-1]}")
     print(f"max_ideal_diff_lsb = {np.max(np.abs(np.asarray(codes) - ideal)):.2f}")
     print("codes: " + " ".join(str(code) for code in codes))
+    misses = 0
+    for (name, _, clip), code in zip(OVER_RANGE, over_codes):
+        print(f"code_at_{name} = {code}")
+        misses += code != clip
+    print(f"over_range_misses = {misses}")
 
 
 if __name__ == "__main__":
