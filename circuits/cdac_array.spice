@@ -8,6 +8,9 @@
 * MINUS on the driven bottom-plate nodes. The unit Cu is 6.7 x 6.7 um
 * (68.4 fF, sigma about 0.15 %). Units of one bit and side must sit in the
 * common-centroid grid with the bits of P and N interleaved about its centre.
+*
+* The array is drawn, so this netlist carries no wire loads: the wiring,
+* shield and substrate capacitance come from the extracted layout.
 
 .subckt cdac_array TOPP TOPN VLP VLN
 + BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BPD
@@ -53,31 +56,19 @@ xcpd_0 VLP BPD cap_cmim w=6.7u l=6.7u
 
 * Bridge Ca, oversized to 1.17 Cu
 * Ca = (16 Cu + Cpar_VL) / (15 - 7.5/8) centres the balance Cc = 15 Ca - 16 Cu
-* at trim code 7.5 for an estimated 27 fF of VL parasitic. Its MINUS plate is
-* on VL, so that its substrate parasitic falls into Cc where the trim absorbs it.
-xca_p TOPP VLP cap_cmim w=7.28u l=7.28u
+* at trim code 7.5. The side is re-centred on the extracted array, where the
+* array_bridge bench puts the balance at code 7.7 at tt (7.4 to 8.0 over the
+* corners); the layout's bridge_side changes with it. Its MINUS plate is on
+* VL, so that its substrate parasitic falls into Cc where the trim absorbs it.
+xca_p TOPP VLP cap_cmim w=7.27u l=7.27u
 
 * Trim array Ct x 1 2 4 8, Ct = Ca/8 (10.0 fF)
-* A step of Ca/8 moves the bridge DNL by 0.244 LSB; 15 Ct span 1.9 Ca.
+* A step of Ca/8 moves the bridge DNL by 0.244 LSB (0.28 LSB on the extracted
+* array in the array_bridge bench); 15 Ct span 1.9 Ca.
 xctp0 VLP CTP0 cap_cmim w=2.525u l=2.525u
 xctp1 VLP CTP1 cap_cmim w=3.59u l=3.59u
 xctp2 VLP CTP2 cap_cmim w=5.105u l=5.105u
 xctp3 VLP CTP3 cap_cmim w=7.24u l=7.24u
-
-* Wire and substrate loads until the array is extracted
-* Bottom plates carry about 1 fF a unit to substrate on Metal5, plus 2 fF of
-* wiring. TOP carries 10 fF of routing, VL 25 fF of routing and shield.
-xpar_topp TOPP VSSA cparasitic c=10f
-xpar_vlp VLP VSSA cparasitic c=25f
-xpar_bp8 BP8 VSSA cparasitic c=10f
-xpar_bp7 BP7 VSSA cparasitic c=6f
-xpar_bp6 BP6 VSSA cparasitic c=4f
-xpar_bp5 BP5 VSSA cparasitic c=3f
-xpar_bp4 BP4 VSSA cparasitic c=10f
-xpar_bp3 BP3 VSSA cparasitic c=6f
-xpar_bp2 BP2 VSSA cparasitic c=4f
-xpar_bp1 BP1 VSSA cparasitic c=3f
-xpar_bpd BPD VSSA cparasitic c=3f
 
 * ---- N side ------------------------------------------------------------
 
@@ -116,11 +107,9 @@ xcn2_1 VLN BN2 cap_cmim w=6.7u l=6.7u
 xcn1_0 VLN BN1 cap_cmim w=6.7u l=6.7u
 xcnd_0 VLN BND cap_cmim w=6.7u l=6.7u
 
-* Bridge Ca, oversized to 1.17 Cu
-* Ca = (16 Cu + Cpar_VL) / (15 - 7.5/8) centres the balance Cc = 15 Ca - 16 Cu
-* at trim code 7.5 for an estimated 27 fF of VL parasitic. Its MINUS plate is
-* on VL, so that its substrate parasitic falls into Cc where the trim absorbs it.
-xca_n TOPN VLN cap_cmim w=7.28u l=7.28u
+* Bridge Ca, oversized to 1.17 Cu, sized as on the P side
+* Its MINUS plate is on VL.
+xca_n TOPN VLN cap_cmim w=7.27u l=7.27u
 
 * Trim array Ct x 1 2 4 8, Ct = Ca/8 (10.0 fF)
 * A step of Ca/8 moves the bridge DNL by 0.244 LSB; 15 Ct span 1.9 Ca.
@@ -128,21 +117,6 @@ xctn0 VLN CTN0 cap_cmim w=2.525u l=2.525u
 xctn1 VLN CTN1 cap_cmim w=3.59u l=3.59u
 xctn2 VLN CTN2 cap_cmim w=5.105u l=5.105u
 xctn3 VLN CTN3 cap_cmim w=7.24u l=7.24u
-
-* Wire and substrate loads until the array is extracted
-* Bottom plates carry about 1 fF a unit to substrate on Metal5, plus 2 fF of
-* wiring. TOP carries 10 fF of routing, VL 25 fF of routing and shield.
-xpar_topn TOPN VSSA cparasitic c=10f
-xpar_vln VLN VSSA cparasitic c=25f
-xpar_bn8 BN8 VSSA cparasitic c=10f
-xpar_bn7 BN7 VSSA cparasitic c=6f
-xpar_bn6 BN6 VSSA cparasitic c=4f
-xpar_bn5 BN5 VSSA cparasitic c=3f
-xpar_bn4 BN4 VSSA cparasitic c=10f
-xpar_bn3 BN3 VSSA cparasitic c=6f
-xpar_bn2 BN2 VSSA cparasitic c=4f
-xpar_bn1 BN1 VSSA cparasitic c=3f
-xpar_bnd BND VSSA cparasitic c=3f
 
 * ---- dummy ring ----------------------------------------------------------
 
