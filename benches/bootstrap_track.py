@@ -6,11 +6,18 @@
 
 Reads the data files that the deck writes into its run folder
 (SIGNOFF_DIR) and prints track_err_lsb, ron_ohm, feedthrough_lsb,
-power_uw, vout_cap_ff and hold_droop_lsb. The timing constants repeat
-those of the deck.
+power_uw, vout_cap_ff, hold_droop_lsb, the VDDA current of one switch in
+hold (hold_current_na, the power-down state), and the largest gate-source,
+gate-drain and drain-source voltage of any device of the main and stress
+pairs (max_vgs_v, max_vgd_v, max_vds_v). max_full_scale_v is the largest of
+the three while both pins and both held plates stay within 0 to 1 V. The
+timing constants and the stress pattern repeat those of the deck; the
+devices and their nodes are read from the netlist of the run.
 """
 
 import os
+import re
+import sys
 
 import numpy as np
 
@@ -32,6 +39,19 @@ RON_WITH = 689.5e-9
 FEED_STEPS = (3.3335e-6, 8.3335e-6)
 FEED_BEFORE = 30e-9
 FEED_AFTER = 100e-9
+
+# device voltages: instances whose every device is checked
+STRESSED = ("xswitch_p", "xswitch_n", "xstress_p", "xstress_n")
+CELL = "bootstrap_switch"
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# stress pair: (P, N) pin levels of conversions 0 to 7, repeated; None is VDDA
+STRESS_LEVELS = ((0.5, 0.5), (0.0, 1.0), (1.0, 0.0), (0.0, None), (None, 0.0),
+                 (0.0, 1.0), (-0.05, 1.0), (1.0, -0.05)) * 2
+LEVEL_CHANGE = 3.5e-6  # levels change at 3.5 + 5 (k - 1) us
+
+# hold current: one microsecond late in the hold of conversion 13
+HOLD_CURRENT_WINDOW = (SAMPLE_TIME + 13 * PERIOD + 3.0e-6, SAMPLE_TIME + 13 * PERIOD + 4.0e-6)
 
 # power: one full conversion in steady state (conversion 14)
 POWER_CONVERSION = 14
@@ -111,11 +131,106 @@ def power():
     return charge * level / PERIOD
 
 
+def hold_current():
+    """VDDA current of one switch of the main pair, late in a hold phase."""
+    time, values = load("supply.txt")
+    return -window_mean(time, values[:, 1], HOLD_CURRENT_WINDOW) / 2
+
+
 def load_capacitance():
     """Capacitance on VOUT in hold: ramp current, less the leakage before the ramp."""
     time, values = load("load.txt")
     current = window_mean(time, values[:, 0], LOAD_RAMP) - window_mean(time, values[:, 0], LOAD_STILL)
     return -current / LOAD_SLOPE
+
+
+def spice_lines(path):
+    """Lines of a SPICE file with continuations joined and comments dropped."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.split("$")[0].rstrip()
+            if not line.strip() or line.lstrip().startswith("*"):
+                continue
+            if line.lstrip().startswith("+") and lines:
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line.strip())
+    return lines
+
+
+def cell_devices(lines):
+    """Ports of the cell and its MOS devices as (name, drain, gate, source)."""
+    ports, devices, inside = None, [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x") and len(words) > 5 and words[5] in MOS_MODELS:
+            devices.append((words[0], words[1], words[2], words[3]))
+    if ports is None or not devices:
+        sys.exit(f"no MOS devices of {CELL} in the run's netlist")
+    return ports, devices
+
+
+def instance_nets(lines, name):
+    """Top-level nets on the ports of one instance of the cell."""
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0] == name and words[-1] == CELL:
+            return words[1:-1]
+    sys.exit(f"instance {name} of {CELL} is not in the deck")
+
+
+def full_scale_mask(time):
+    """True where the stress pair's pins and held plates all lie within 0 to 1 V."""
+    def inside(level):
+        return level is not None and 0.0 <= level <= 1.0
+
+    changes = np.floor((time - LEVEL_CHANGE) / PERIOD).astype(int) + 1
+    samplings = np.floor((time - SAMPLE_TIME) / PERIOD).astype(int)
+    last = len(STRESS_LEVELS) - 1
+    good = np.array([all(inside(level) for level in pair) for pair in STRESS_LEVELS])
+    pins = good[np.clip(changes, 0, last)]
+    held = np.where(samplings < 0, True, good[np.clip(samplings, 0, last)])
+    return pins & held
+
+
+def device_voltages():
+    """Largest |Vgs|, |Vgd| and |Vds| of any device, with where and when, and the full-scale maximum."""
+    folder = os.environ["SIGNOFF_DIR"]
+    ports, devices = cell_devices(spice_lines(os.path.join(folder, "cells.spice")))
+    deck = spice_lines(os.path.join(folder, "run.sp"))
+    with open(os.path.join(folder, "stress.txt")) as handle:
+        names = [re.sub(r"^v\((.*)\)$", r"\1", name) for name in handle.readline().split()]
+    data = np.loadtxt(os.path.join(folder, "stress.txt"), skiprows=1)
+    column = {name: data[:, index] for index, name in enumerate(names)}
+    time = column["time"]
+    calm = full_scale_mask(time)
+    worst, full_scale = {}, 0.0
+    for instance in STRESSED:
+        counted = calm if instance.startswith("xstress") else np.ones_like(calm)
+        nets = dict(zip(ports, instance_nets(deck, instance)))
+
+        def node(local):
+            net = nets.get(local, f"{instance}.{local}")
+            if net == "0":
+                return np.zeros_like(time)
+            if net not in column:
+                sys.exit(f"node {net} of {instance} is not saved")
+            return column[net]
+
+        for device, drain, gate, source in devices:
+            pairs = {"vgs": (gate, source), "vgd": (gate, drain), "vds": (drain, source)}
+            for figure, (first, second) in pairs.items():
+                voltage = np.abs(node(first) - node(second))
+                index = int(np.argmax(voltage))
+                if figure not in worst or voltage[index] > worst[figure][0]:
+                    worst[figure] = (voltage[index], f"{instance}.{device}", time[index])
+                full_scale = max(full_scale, float(np.max(voltage[counted])))
+    return worst, full_scale
 
 
 def main():
@@ -126,6 +241,12 @@ def main():
     print(f"power_uw = {power() * 1e6:.4f}")
     print(f"vout_cap_ff = {load_capacitance() * 1e15:.3f}")
     print(f"hold_droop_lsb = {droop:.4f}")
+    print(f"hold_current_na = {hold_current() * 1e9:.3f}")
+    worst, full_scale = device_voltages()
+    for figure, (voltage, device, instant) in worst.items():
+        print(f"max_{figure}_v = {voltage:.4f}")
+        print(f"worst {figure}: {device} at {instant * 1e6:.4f} us")
+    print(f"max_full_scale_v = {full_scale:.4f}")
 
 
 if __name__ == "__main__":

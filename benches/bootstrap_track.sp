@@ -1,16 +1,8 @@
-Bootstrapped switch tracking, Ron, feedthrough, power and load
+Bootstrapped switch tracking, Ron, feedthrough, power, load and device voltages
 * ----------------------------------------------------------------------------
 * bootstrap_track.sp
 * Bootstrapped switch pair tracking a differential sine
 * ----------------------------------------------------------------------------
-*
-* The main pair samples a -0.5 dBFS sine at 96.875 kHz (31/64 of 200 kS/s)
-* for 16 conversions; benches/bootstrap_track.py fits gain and phase to the
-* held values and reports the worst residual. On the same clock,
-* xron_switch measures Ron on an input staircase and the xfeed pair sees a
-* full-scale input step in hold; xload_switch, always in hold, gives the
-* capacitance that the switch puts on VOUT. The post script also reports
-* the VDDA power of the main pair.
 *
 * Clock: track from 1 us, 833 ns high at the 50 % points, every 5 us.
 * Conversion k tracks from 1.0005 + 5 k us and samples at 1.8335 + 5 k us.
@@ -77,6 +69,29 @@ rload_inx load_in_source load_inx 1k
 vload_drive load_out 0 pwl(0 0.45 3u 0.45 3.05u 0.55)
 xload_switch load_in load_inx load_out load_sample vdda_aux 0 bootstrap_switch
 
+* device voltages: pins at their extremes
+* Eight conversions, repeated, with (P, N) at (0.5, 0.5), (0, 1), (1, 0),
+* (0, VDDA), (VDDA, 0), (0, 1), (-0.05, 1) and (1, -0.05). Levels change in
+* the middle of each hold, so each hold also sees a held plate against the
+* next level. The order never holds -0.05 V against a pin at VDDA, where
+* the pins themselves put 1.37 V across the off switch or the dummy.
+vstress_p_source stress_p_source 0 pwl(0 0.5 3.5u 0.5 3.501u 0 8.5u 0 8.501u 1 13.5u 1 13.501u 0
++ 18.5u 0 18.501u {vdd} 23.5u {vdd} 23.501u 0 28.5u 0 28.501u -0.05 33.5u -0.05 33.501u 1
++ 38.5u 1 38.501u 0.5 43.5u 0.5 43.501u 0 48.5u 0 48.501u 1 53.5u 1 53.501u 0
++ 58.5u 0 58.501u {vdd} 63.5u {vdd} 63.501u 0 68.5u 0 68.501u -0.05 73.5u -0.05 73.501u 1)
+vstress_n_source stress_n_source 0 pwl(0 0.5 3.5u 0.5 3.501u 1 8.5u 1 8.501u 0 13.5u 0 13.501u {vdd}
++ 18.5u {vdd} 18.501u 0 23.5u 0 23.501u 1 28.5u 1 28.501u 1 33.5u 1 33.501u -0.05
++ 38.5u -0.05 38.501u 0.5 43.5u 0.5 43.501u 1 48.5u 1 48.501u 0 53.5u 0 53.501u {vdd}
++ 58.5u {vdd} 58.501u 0 63.5u 0 63.501u 1 68.5u 1 68.501u 1 73.5u 1 73.501u -0.05)
+rstress_p stress_p_source stress_inp 1k
+rstress_n stress_n_source stress_inn 1k
+xstress_p stress_inp stress_inn stress_topp sample vdda_aux 0 bootstrap_switch
+xstress_n stress_inn stress_inp stress_topn sample vdda_aux 0 bootstrap_switch
+xstress_dac_p stress_topp 0 cap_cmim w=27u l=27u
+xstress_dac_n stress_topn 0 cap_cmim w=27u l=27u
+xstress_wire_p stress_topp 0 cparasitic c=25f
+xstress_wire_n stress_topn 0 cparasitic c=25f
+
 * operating point of the floating top plates
 * 100 GOhm to VMC gives the operating point a solution; over a hold it moves
 * a held value by under 20 uV.
@@ -86,10 +101,19 @@ rtop_n topn top_level 100G
 rron_top ron_out top_level 100G
 rfeed_top_p feed_topp top_level 100G
 rfeed_top_n feed_topn top_level 100G
+rstress_top_p stress_topp top_level 100G
+rstress_top_n stress_topn top_level 100G
 
 .option method=gear reltol=1e-5
 .save v(topp) v(topn) v(ron_in) v(ron_out) v(feed_topp) v(feed_topn)
 .save v(supply) i(vsupply) i(vload_drive)
+* every device terminal of the main and stress pairs
+.save v(vdda) v(inp) v(inn) v(sample)
+.save v(xswitch_p.sample_b) v(xswitch_p.sample_true) v(xswitch_p.ground_enable) v(xswitch_p.ground_middle) v(xswitch_p.gate) v(xswitch_p.ct) v(xswitch_p.cb) v(xswitch_p.top_control) v(xswitch_p.keeper_middle) v(xswitch_p.follow_middle)
+.save v(xswitch_n.sample_b) v(xswitch_n.sample_true) v(xswitch_n.ground_enable) v(xswitch_n.ground_middle) v(xswitch_n.gate) v(xswitch_n.ct) v(xswitch_n.cb) v(xswitch_n.top_control) v(xswitch_n.keeper_middle) v(xswitch_n.follow_middle)
+.save v(vdda_aux) v(stress_inp) v(stress_inn) v(stress_topp) v(stress_topn)
+.save v(xstress_p.sample_b) v(xstress_p.sample_true) v(xstress_p.ground_enable) v(xstress_p.ground_middle) v(xstress_p.gate) v(xstress_p.ct) v(xstress_p.cb) v(xstress_p.top_control) v(xstress_p.keeper_middle) v(xstress_p.follow_middle)
+.save v(xstress_n.sample_b) v(xstress_n.sample_true) v(xstress_n.ground_enable) v(xstress_n.ground_middle) v(xstress_n.gate) v(xstress_n.ct) v(xstress_n.cb) v(xstress_n.top_control) v(xstress_n.keeper_middle) v(xstress_n.follow_middle)
 .tran 5n 81u
 
 .control
@@ -99,5 +123,14 @@ wrdata ron.txt v(ron_in) v(ron_out)
 wrdata feed.txt v(feed_topp) v(feed_topn)
 wrdata supply.txt v(supply) i(vsupply)
 wrdata load.txt i(vload_drive)
+* Named columns on one time scale, for the stress file only
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(vdda) v(inp) v(inn) v(sample) v(topp) v(topn)
++ v(xswitch_p.sample_b) v(xswitch_p.sample_true) v(xswitch_p.ground_enable) v(xswitch_p.ground_middle) v(xswitch_p.gate) v(xswitch_p.ct) v(xswitch_p.cb) v(xswitch_p.top_control) v(xswitch_p.keeper_middle) v(xswitch_p.follow_middle)
++ v(xswitch_n.sample_b) v(xswitch_n.sample_true) v(xswitch_n.ground_enable) v(xswitch_n.ground_middle) v(xswitch_n.gate) v(xswitch_n.ct) v(xswitch_n.cb) v(xswitch_n.top_control) v(xswitch_n.keeper_middle) v(xswitch_n.follow_middle)
++ v(vdda_aux) v(stress_inp) v(stress_inn) v(stress_topp) v(stress_topn)
++ v(xstress_p.sample_b) v(xstress_p.sample_true) v(xstress_p.ground_enable) v(xstress_p.ground_middle) v(xstress_p.gate) v(xstress_p.ct) v(xstress_p.cb) v(xstress_p.top_control) v(xstress_p.keeper_middle) v(xstress_p.follow_middle)
++ v(xstress_n.sample_b) v(xstress_n.sample_true) v(xstress_n.ground_enable) v(xstress_n.ground_middle) v(xstress_n.gate) v(xstress_n.ct) v(xstress_n.cb) v(xstress_n.top_control) v(xstress_n.keeper_middle) v(xstress_n.follow_middle)
 .endc
 .end

@@ -3,75 +3,91 @@
 * Bootstrapped NMOS sampling switch with feedthrough dummy
 * ----------------------------------------------------------------------------
 *
-* Track (SAMPLE high): the boost capacitor, charged to VDDA, sits between
-* VIN (bottom plate cb) and the switch gate (top plate ct, joined to gate
-* through xtop_gate), so the switch sees a gate-source voltage near VDDA at
+* Track (SAMPLE high): the boost capacitor, charged to VDDA in hold, sits
+* between cb (held at VIN by xbottom_input) and ct, and xtop_gate joins ct
+* to the switch gate, so the switch sees nearly VDDA from gate to source at
 * every input level.
-* Hold (SAMPLE low, also power-down): the gate and cb are at VSSA and ct
-* recharges to VDDA. Every node is driven and only leakage flows, about
-* 2 nA at ff_hot, most of it gate tunneling.
 *
-* Turn-off order. The gate must fall before cb is pulled down: while
-* xbottom_input is still on, any current into cb is drawn from VIN through
-* its 1 kOhm source and sampled onto VOUT, and it depends on VIN. So
-* xbottom_ground, xcharge and xtop_gate are weak, and the gate discharges
-* through the strong xgate_cascode and xdrive_n.
+* The gate is never pulled to ground from the boosted level, because any
+* path from VIN + VDDA to ground puts more than VDDA across one device.
+* Instead top_control, gate and the devices between ct and cb form a latch
+* that floats on the boost capacitor. At turn-off sample_b kicks
+* top_control up through xkick, the latch flips and xgate_bottom drops the
+* gate onto cb, which opens the switch at the same instant, to 20 ps, at
+* every input level. xanchor keeps cb still while the gate charge lands on it,
+* and xcompensate takes that charge back. A few ns later ground_enable has
+* risen and xbottom_ground lowers cb, ct, gate and top_control together to
+* the hold state. In hold and power-down the gate and cb are at VSSA, ct
+* and top_control at VDDA; xcontrol_set forces that state whenever sample_b
+* is high, also from power-up. At turn-on sample_b kicks top_control down
+* while cb is still held, and the latch flips back.
 *
-* Voltage stress. In steady state no device sees more than VDDA between
-* gate, drain and source. The gate and ct reach VDDA + VIN: the switch and
-* xbottom_input see it from gate to bulk only across an inverted channel at
-* VIN; the drain junction of xgate_cascode and the n-well of xcharge and
-* xtop_gate (at ct) see it as a reverse-biased junction to the substrate.
-* Within 0.3 ns after SAMPLE falls, xgate_cascode (drain-source) briefly
-* sees up to 1.65 V, xcharge (gate-source) and xtop_gate (source-drain) up
-* to VDDA + 0.2 V, and xtop_start and xbottom_ground up to VDDA + 0.13 V.
+* Voltage stress. Apart from xfollow's gate at VDDA, the latch devices keep
+* every terminal between cb and ct, which differ by the boost voltage, under
+* VDDA, in steady state and in both transitions. xbottom_ground drops the island slowly enough that
+* top_control follows ct through xcontrol_hold and, above VDDA, xfollow.
+* The switch, xbottom_input, xgate_bottom and the keepers see up to
+* VIN + VDDA from gate to substrate, but across an inverted channel at VIN
+* or cb; the n-wells on ct and the drains on gate and ct stand up to 2.64 V
+* as reverse-biased junctions to the substrate. A pin at -0.05 V puts
+* VDDA + 0.05 V on the devices between VDDA and a node that follows it.
 
 .subckt bootstrap_switch VIN VINX VOUT SAMPLE VDDA VSSA
 
-* control buffer
-* sample_b high in hold: bottom plate to ground, start device off
-xbuffer_n sample_b SAMPLE VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 $ drives about 3 fF
-xbuffer_p sample_b SAMPLE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 $ twice the NMOS, balanced edges
-* sample_t high in track; in hold it sinks the gate charge through the cascode
-xdrive_n sample_t sample_b VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 $ gate falls in 0.15 ns
-xdrive_p sample_t sample_b VDDA VDDA sg13_lv_pmos w=0.6u l=0.5u ng=1 $ only lifts sample_t at track start; long L leaks less
+* control buffers
+xbuffer_n sample_b SAMPLE VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fall kicks top_control down at turn-on
+xbuffer_p sample_b SAMPLE VDDA VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1 $ fast rise into xkick sets the turn-off instant
+xtrue_n sample_true sample_b VSSA VSSA sg13_lv_nmos w=0.4u l=0.13u ng=1 $ falls with the latch flip, for xcompensate
+xtrue_p sample_true sample_b VDDA VDDA sg13_lv_pmos w=0.8u l=0.2u ng=1 $ holds sample_true against the cb step; long L leaks less
+* ground_enable rises over a few ns after turn-off and falls at once at turn-on
+xdelay_n ground_enable sample_true VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: leaks least off
+xdelay_p ground_enable sample_true VDDA VDDA sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak with xdelay_load, rise of about 2 ns
+xdelay_load ground_enable VSSA cap_cmim w=3u l=3u $ 14 fF, sets the rise and damps coupling
 
 * sampling switch
 * ng=2 puts VOUT on the shared middle drain, halving its junction
-xswitch VOUT gate VIN VSSA sg13_lv_nmos w=3u l=0.13u ng=2 $ Ron 530 Ohm at ss_cold; shortest L leaks least
+xswitch VOUT gate VIN VSSA sg13_lv_nmos w=3u l=0.13u ng=2 $ Ron 523 Ohm at ss_cold; shortest L leaks least
 * feedthrough dummy, always off, same geometry as the switch
 xdummy VOUT VSSA VINX VSSA sg13_lv_nmos w=3u l=0.13u ng=2 $ matches the switch's off coupling
 
-* boost capacitor
-xboost ct cb cap_cmim w=10u l=10u $ 150 fF, about 20 times the gate node load
+* boost capacitor and its bottom plate
+xboost ct cb cap_cmim w=12u l=12u $ 220 fF, eight times the load on ct and the gate
+xcharge VDDA gate ct ct sg13_lv_pmos w=0.15u l=1u ng=1 $ recharges ct in hold; on the gate so it is off in track
+xbottom_input cb gate VIN VSSA sg13_lv_nmos w=0.15u l=2u ng=1 $ weak: cb follows VIN in ns, draws little at turn-off
+* xanchor holds cb while the gate discharges onto it; xcompensate is
+* driven by the falling sample_true and removes the same charge, so cb
+* ends near VIN and the switch is off with no charge drawn from VIN.
+xanchor cb VSSA cap_cmim w=10u l=10u $ 150 fF, the gate charge moves cb by under 0.15 V
+xcompensate cb sample_true cap_cmim w=3.6u l=3.6u $ 20 fF; 20 fF times VDDA is about the gate charge
+* ground path of the island
+xbottom_cascode cb VDDA ground_middle VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeps cb above VDDA off xbottom_ground
+xbottom_ground ground_middle ground_enable VSSA VSSA sg13_lv_nmos w=0.15u l=0.3u ng=1 $ slow island drop; small gate leaks little
 
-* recharge in hold
-* gate at VSSA in hold turns it on; in track gate = ct turns it off
-xcharge VDDA gate ct ct sg13_lv_pmos w=0.15u l=2u ng=1 $ weak: recharges ct in 0.1 us, drains little at turn-off
-xbottom_ground cb sample_b VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak: draws little from VIN before the gate falls
-
-* bootstrap in track
-xtop_gate gate top_control ct ct sg13_lv_pmos w=0.3u l=0.3u ng=1 $ charges the gate in 2 ns, drags ct little at turn-off
-xbottom_input cb gate VIN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 $ carries the gate charge from VIN
-* The start device is a PMOS on sample_b: it pulls top_control to cb and,
-* unlike an NMOS, passes the full input range without a second device.
-* Below |Vtp| top_control rests near |Vtp|, which still keeps xtop_gate
-* within VDDA.
-xtop_start top_control sample_b cb VDDA sg13_lv_pmos w=0.5u l=0.3u ng=1 $ opens xtop_gate at track start; long L leaks less
-xtop_off top_control sample_t VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ closes xtop_gate in hold
-
-* gate discharge in hold
-* The cascode keeps the boosted gate off xdrive_n; in track its source is
-* at VDDA, so it sees only VIN from drain to source.
-xgate_cascode gate VDDA sample_t VSSA sg13_lv_nmos w=1u l=0.13u ng=1 $ with xdrive_n, gate falls in 0.15 ns
+* floating latch
+xtop_gate gate top_control ct ct sg13_lv_pmos w=0.45u l=0.3u ng=1 $ charges the gate in about 1 ns; long L leaks less in hold
+xgate_bottom gate top_control cb VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 $ gate onto cb in 0.1 ns at turn-off
+xcontrol_hold top_control gate ct ct sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak, so the turn-on kick wins
+* Above VDDA, xfollow pulls top_control down with ct while the island
+* drops; at turn-on top_control is at VDDA and xfollow is off.
+xfollow_top follow_middle gate ct ct sg13_lv_pmos w=0.3u l=0.13u ng=1 $ off in track with the gate at ct
+xfollow top_control VDDA follow_middle ct sg13_lv_pmos w=0.3u l=0.13u ng=1 $ top_control within 0.1 V of ct during the drop
+* keeper: two in series so that the turn-off kick beats it
+xkeeper_upper top_control gate keeper_middle VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds top_control at cb in track
+xkeeper_lower keeper_middle ct cb VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ gate on ct ties keeper_middle to cb
+xkick top_control sample_b cap_cmim w=5u l=5u $ 38 fF, kicks top_control by 0.87 VDDA
+xcontrol_set VDDA sample_b top_control VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 $ hold state from sample_b alone
 
 * wire loads
 xwire_gate gate VSSA cparasitic c=2f
 xwire_ct ct VSSA cparasitic c=2f
-xwire_cb cb VSSA cparasitic c=2f
+xwire_cb cb VSSA cparasitic c=3f
 xwire_control top_control VSSA cparasitic c=0.5f
-xwire_sample_b sample_b VSSA cparasitic c=1f
-xwire_sample_t sample_t VSSA cparasitic c=1f
+xwire_keeper keeper_middle VSSA cparasitic c=0.5f
+xwire_follow follow_middle VSSA cparasitic c=0.5f
+xwire_ground ground_middle VSSA cparasitic c=0.5f
+xwire_sample_b sample_b VSSA cparasitic c=1.5f
+xwire_sample_true sample_true VSSA cparasitic c=1f
+xwire_enable ground_enable VSSA cparasitic c=0.5f
 xwire_out VOUT VSSA cparasitic c=0.5f
 
 .ends bootstrap_switch
