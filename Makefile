@@ -6,20 +6,29 @@
 #   make            the converter at tt on the sine: codes, SNDR and power
 #   make check      everything from source, pytest, signoff run, pending list
 #   make timing     CPU cost of four conversions at tt
+#   make crossings  each block's shortest bench at the corner crossings
+#   make mismatch   whole-converter records with mismatch samples
 #   make clean
 
 CONFIG  := signoff/bogbean_sar.toml
+ARRAY   := signoff/cdac_array.toml
+RECORDS := records/bogbean_sar_records.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+CORES   ?= $(shell nproc)
+
+CROSSINGS       := ss_cold,ff_hot_low,ss_fast_passives_low,ss_fast_passives_high,ff_slow_passives_low,ff_slow_passives_high
+CROSSING_BENCHES := bootstrap comparator comp_noise bp_switch lsb_reset trim wake
 
 .DEFAULT_GOAL := all
 
 include rtl/rtl.mk
+include layout/layout.mk
 
-.PHONY: all build check test signoff timing pending clean
+.PHONY: all build check test signoff timing crossings mismatch pending clean
 
 # Build
-build: rtl-cosim
+build: rtl-cosim layout
 
 # Main job
 all: build
@@ -30,9 +39,13 @@ all: build
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole, and a failed one fails the check only after
+# the other has run and the pending list is printed.
 check: build rtl-lint rtl-test rtl-smoke test
-	$(SIGNOFF) run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	$(SIGNOFF) run $(ARRAY) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"
@@ -42,5 +55,18 @@ pending:
 timing: build
 	$(SIGNOFF) sim $(CONFIG) timing --corner tt
 
-clean: rtl-clean
+# A bench that fails at one crossing must not hide the others.
+crossings: build
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(RECORDS) $$bench --corner $(CROSSINGS) -j $(CORES) \
+	    --out build/records/crossings/$$bench || status=1; \
+	done; exit $$status
+
+# Nominal twelve-conversion codes first, for comparison with the samples
+mismatch: build
+	$(SIGNOFF) sim $(CONFIG) twelve --corner ss_cold,ff_hot -j $(CORES) \
+	  --out build/records/twelve_nominal
+	$(SIGNOFF) sim $(RECORDS) memory twelve -j $(CORES) --out build/records/mismatch
+
+clean: rtl-clean layout-clean
 	rm -rf build

@@ -4,9 +4,12 @@ bogbean-sar trim bench: bridge DNL across the MSB-unit boundary for each Cc code
 * Bridge DNL of every trim code, one mismatch sample
 * ----------------------------------------------------------------------------
 *
-* Each code runs the same 700 ns step: sample at VMC, step the 1 Cu bit up on
-* both sides, then the whole LSB segment and the P dummy down. The post script
-* turns the two steps into DNL_b and keeps the code with the least |DNL_b|.
+* Each code runs the same sequence: the sampling switches track VMC for
+* 500 ns and open, the 1 Cu bit steps up on both sides, then the whole LSB
+* segment and the P dummy step down. The post script turns the two steps
+* into DNL_b and keeps the code with the least |DNL_b|. The top plates carry
+* the sampling switches and the comparator, held in reset, as in the
+* converter.
 
 .param tedge=1n
 
@@ -21,14 +24,19 @@ vmcs  vmc_s   0 {vmc}
 rmc   vmc_s   vmc   50
 
 * Controls in place of the logic
-vsamp samp_s 0 pwl(0 {vdd} 50n {vdd} {50n+tedge} 0)
+* SAMPLE starts low so that the boost capacitors charge before tracking,
+* and PD holds VL at VMC until SAMPLE takes over.
+vsamp samp_s 0 pwl(0 0 100n 0 {100n+tedge} {vdd} 600n {vdd} {600n+tedge} 0)
 rsamp samp_s sample 50
-vup   up_s   0 pwl(0 0 100n 0 {100n+tedge} {vdd})
+vup   up_s   0 pwl(0 0 650n 0 {650n+tedge} {vdd})
 rup   up_s   up5 50
-vdn   dn_s   0 pwl(0 0 250n 0 {250n+tedge} {vdd})
+vdn   dn_s   0 pwl(0 0 800n 0 {800n+tedge} {vdd})
 rdn   dn_s   dnl 50
-vpd   pd 0 0
+vpd   pd_s 0 pwl(0 {vdd} 100n {vdd} {100n+tedge} 0)
+rpd   pd_s pd 50
 vzero zero 0 0
+vcmp  cmpclk_s 0 0
+rcmp  cmpclk_s cmpclk 50
 
 * Trim word, stepped by the loop below
 .param trimcode=0
@@ -41,10 +49,18 @@ rt1 t1_s trim1 50
 vt0 t0_s 0 {vdd*(trimcode-2*floor(trimcode/2))}
 rt0 t0_s trim0 50
 
-* Top plates held at VMC through 100 GOhm, which stands in for the
-* sampling switch; its leak over 700 ns is below 0.001 LSB.
-rtopp topp vmc 100G
-rtopn topn vmc 100G
+* Sampling switches, both inputs at VMC through 1 kOhm
+rinp vmc_s vinp 1k
+rinn vmc_s vinn 1k
+xswp vinp vinn topp sample vdda 0 bootstrap_switch
+xswn vinn vinp topn sample vdda 0 bootstrap_switch
+
+* Comparator in reset, loaded as the logic loads it
+vddd  vddd_s 0 {vddd}
+rddd  vddd_s vddd 50
+xcmp topp topn cmpclk outp outn vdda 0 comparator
+xbuf_comp comp outp vddd 0 sg13g2_buf_1
+xbuf_dump comp_unused outn vddd 0 sg13g2_buf_1
 
 * Array and its switches
 xdac topp topn vlp vln
@@ -63,10 +79,10 @@ xbpp5 bp5 up5  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc
 xbpn5 bn5 zero up5  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
 
 * LSB segment steps down
-xbpp4 bp4 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbpn4 bn4 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbpp3 bp3 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbpn3 bn3 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpp4 bp4 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
+xbpn4 bn4 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
+xbpp3 bp3 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
+xbpn3 bn3 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
 xbpp2 bp2 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
 xbpn2 bn2 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
 xbpp1 bp1 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
@@ -77,12 +93,17 @@ xdmn  bnd zero vrefn vmc vdda 0 dummy_switch
 * LSB-node resets and trim
 xrstp vlp sample pd vmc vdda 0 lsb_reset
 xrstn vln sample pd vmc vdda 0 lsb_reset
-xtrp ctp3 ctp2 ctp1 ctp0 trim3 trim2 trim1 trim0 vdda 0 trim_switch
-xtrn ctn3 ctn2 ctn1 ctn0 trim3 trim2 trim1 trim0 vdda 0 trim_switch
+xtrp ctp3 ctp2 ctp1 ctp0 vlp trim3 trim2 trim1 trim0 vdda 0 trim_switch
+xtrn ctn3 ctn2 ctn1 ctn0 vln trim3 trim2 trim1 trim0 vdda 0 trim_switch
 
-.option method=gear reltol=1e-4
+* The operating point failed at some trim codes even with 1 TOhm from every
+* node to ground, so the run starts from the initial conditions instead:
+* the floating nodes at VMC, the SR latch in one state, everything else at
+* ground, and 600 ns of PD and sampling bring every node to its start.
+.ic v(outp)=0 v(outn)={vdd} v(topp)={vmc} v(topn)={vmc} v(vlp)={vmc} v(vln)={vmc}
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(topp) v(topn)
-.tran 1n 400n
+.tran 1n 950n uic
 
 .control
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -90,9 +111,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   reset
   run
   let vdiff = v(topp) - v(topn)
-  meas tran vd0 find vdiff at=95n
-  meas tran vd1 find vdiff at=245n
-  meas tran vd2 find vdiff at=395n
+  meas tran vd0 find vdiff at=645n
+  meas tran vd1 find vdiff at=795n
+  meas tran vd2 find vdiff at=945n
   let step_msb = vd1 - vd0
   let step_lsb = vd1 - vd2
   echo "trim_step $code $&step_msb $&step_lsb"

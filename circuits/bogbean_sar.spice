@@ -29,8 +29,10 @@ xdac topp topn vlp vln
 * Bit 8 carries 8 Cu and must settle 256 LSB within the low half-period. At
 * ss, 1.08 V and 0 C the VMC NMOS has only about 0.1 V of overdrive (44 kOhm
 * um), so its gate is 2 um; the reference switches have full overdrive and
-* need far less. Lower bits scale down to the minimum, and every LSB-segment
-* bit weighs 1/16 of its MSB twin, so those use the minimum too.
+* need far less. Lower MSB bits scale down to the minimum. The LSB-segment
+* VMC gates are sized for their load while VL returns to VMC during
+* sampling, not for their weight in conversion: each settles its own units
+* within about 19 ns at ss, 1.08 V, 0 C.
 xbp_p8 bp8 up8 dn8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
 xbp_n8 bn8 dn8 up8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
 xbp_p7 bp7 up7 dn7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
@@ -39,10 +41,10 @@ xbp_p6 bp6 up6 dn6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u w
 xbp_n6 bn6 dn6 up6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
 xbp_p5 bp5 up5 dn5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
 xbp_n5 bn5 dn5 up5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_p4 bp4 up4 dn4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_n4 bn4 dn4 up4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_p3 bp3 up3 dn3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_n3 bn3 dn3 up3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_p4 bp4 up4 dn4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
+xbp_n4 bn4 dn4 up4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
+xbp_p3 bp3 up3 dn3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
+xbp_n3 bn3 dn3 up3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
 xbp_p2 bp2 up2 dn2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
 xbp_n2 bn2 dn2 up2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
 xbp_p1 bp1 up1 dn1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
@@ -56,8 +58,8 @@ xdm_n bnd dmn VREFN VMC VDDA VSSA dummy_switch
 
 xrst_p vlp sample PD VMC VDDA VSSA lsb_reset
 xrst_n vln sample PD VMC VDDA VSSA lsb_reset
-xtrim_p ctp3 ctp2 ctp1 ctp0 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_switch
-xtrim_n ctn3 ctn2 ctn1 ctn0 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_switch
+xtrim_p ctp3 ctp2 ctp1 ctp0 vlp TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_switch
+xtrim_n ctn3 ctn2 ctn1 ctn0 vln TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA trim_switch
 
 * ---- Comparator -------------------------------------------------------------
 
