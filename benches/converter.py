@@ -189,26 +189,41 @@ def write_deck(folder, title, inputs, tstop_ns, trim_code, pd_events, measures="
     return path
 
 
+# Fallback decks after a "timestep too small" stop, tried in this order
+FALLBACKS = (
+    ("segment_reltol.sp", "reltol=1e-4", "reltol=5e-5"),
+    ("segment_trap.sp", "method=gear ", ""),
+    ("segment_tight.sp", "rshunt=1e12", "rshunt=1e12 abstol=1e-13 chgtol=1e-16"),
+)
+
+
 def simulate(folder):
     """One ngspice run in its own folder; its log is segment.log.
 
-    A run that stops with "timestep too small" is run once more with the
-    trapezoidal method in place of Gear's. The stop came at a comparator
-    decision in two of about forty-five runs, at no fixed place, and a
-    change of method moves the time points off it. A second stop fails the
-    run.
+    A run that stops with "timestep too small" is run again with half the
+    relative tolerance, then with the trapezoidal method in place of Gear's,
+    then with tighter current and charge tolerances. The stops came at no fixed place, mostly at a
+    comparator decision, and a change of method or tolerance moves the time
+    points off them. A stop in every deck fails the run.
     """
     try:
         return _simulate_once(folder, "segment.sp")
     except TimestepError as first:
-        with open(os.path.join(folder, "segment.sp")) as handle:
-            text = handle.read()
-        if "method=gear " not in text:
-            raise RunError(str(first)) from None
-        with open(os.path.join(folder, "segment_trap.sp"), "w") as handle:
-            handle.write(text.replace("method=gear ", ""))
-        log = _simulate_once(folder, "segment_trap.sp")
-        return f"fallback: {first}\n" + log
+        stops = [str(first)]
+    with open(os.path.join(folder, "segment.sp")) as handle:
+        text = handle.read()
+    for deck, old, new in FALLBACKS:
+        if old not in text:
+            raise RunError(f"{folder}: the deck has no '{old}' to change; " + "; ".join(stops))
+        with open(os.path.join(folder, deck), "w") as handle:
+            handle.write(text.replace(old, new, 1))
+        try:
+            log = _simulate_once(folder, deck)
+        except TimestepError as stop:
+            stops.append(str(stop))
+            continue
+        return f"fallback: {'; '.join(stops)}\n" + log
+    raise RunError("; ".join(stops))
 
 
 class TimestepError(RunError):

@@ -141,3 +141,32 @@ def test_timing_check_catches_a_late_conversion():
     late = planned[:2] + [planned[2] + 1 / fclk]
     with pytest.raises(converter.RunError, match="planned"):
         converter.check_timing(late, fclk, "here")
+
+
+def test_timestep_stops_fall_back_in_order(tmp_path, monkeypatch):
+    (tmp_path / "segment.sp").write_text(".option method=gear reltol=1e-4 rshunt=1e12\n")
+    calls = []
+
+    def stops_unless_trapezoidal(folder, deck):
+        calls.append(deck)
+        if deck != "segment_trap.sp":
+            raise converter.TimestepError(f"{deck}: timestep too small")
+        return "log"
+
+    monkeypatch.setattr(converter, "_simulate_once", stops_unless_trapezoidal)
+    log = converter.simulate(tmp_path)
+    assert calls == ["segment.sp", "segment_reltol.sp", "segment_trap.sp"]
+    assert "reltol=5e-5" in (tmp_path / "segment_reltol.sp").read_text()
+    assert "method=gear" not in (tmp_path / "segment_trap.sp").read_text()
+    assert log.startswith("fallback:") and converter.fallbacks([log]) == 1
+
+
+def test_a_stop_in_every_deck_fails(tmp_path, monkeypatch):
+    (tmp_path / "segment.sp").write_text(".option method=gear reltol=1e-4 rshunt=1e12\n")
+
+    def always_stops(folder, deck):
+        raise converter.TimestepError(f"{deck}: timestep too small")
+
+    monkeypatch.setattr(converter, "_simulate_once", always_stops)
+    with pytest.raises(converter.RunError, match="segment_tight.sp"):
+        converter.simulate(tmp_path)
