@@ -9,7 +9,7 @@ bogbean-sar array bench: bridge DNL of the drawn C-DAC array at trim codes 7 and
 * both sides, then the whole LSB segment and the P dummy down. Bottom plates
 * and trim pins are driven from sources through 50 Ohm. A closed trim bit
 * holds its Ct at VSSA; an open one returns its Ct to VL through a
-* transmission gate, as the trim switch will. The post script turns the
+* transmission gate, as the trim switch does. The post script turns the
 * steps into DNL_b and reads the array's extracted loads.
 
 .param tedge=1n

@@ -29,9 +29,11 @@ preamplifier followed by a latch and an SR latch. The conversion control is
 synthesisable SystemVerilog.
 
 Every figure in this datasheet comes from ngspice on the kit's transistor
-models with the C-DAC as schematic capacitors and estimated wire loads; the
-array is not drawn yet, so no figure comes from an extracted layout. Each
-figure names the run that made it.
+models. The switches, the comparator and the logic's kit cells are
+schematics with estimated wire loads. The C-DAC array is drawn as one
+common-centroid array of both sides (figure 4), and every whole-converter
+figure simulates its capacitance-only extraction. Each figure names the run
+that made it.
 
 2. Ports
 ========
@@ -47,7 +49,8 @@ The macro has the following ports.
      - Function
    * - VINP, VINN
      - in
-     - Input, each 0 to 1.0 V about VMC
+     - Input, each 0 to 1.0 V for full scale; each pin must stay within
+       -0.05 V to VDDA
    * - VREFP, VREFN, VMC
      - in
      - References of 1.0 V, 0 V and 0.5 V, supplied from outside
@@ -56,7 +59,7 @@ The macro has the following ports.
      - Analog supply, 1.08 to 1.32 V
    * - VDDD, VSSD
      - supply
-     - Logic supply
+     - Logic supply, the same voltage as VDDA within 50 mV
    * - CLK
      - in
      - 2.4 MHz clock, twelve cycles a conversion
@@ -71,7 +74,18 @@ The macro has the following ports.
      - Offset-binary code, b9 set when VINP is above VINN
    * - DRDY
      - out
-     - One-period strobe when DOUT is new
+     - One-period strobe when DOUT is new; read DOUT on its falling edge
+
+VDDD and VDDA are separate pins only to keep logic noise off the analog
+supply. The logic drives VDDA-supplied gates with no level shifter, so the
+two supplies must carry the same voltage within 50 mV. At VDDA = 1.32 V and
+VDDD = 1.08 V a logic high would leave the first PMOS of every such gate
+0.24 V from off, and the power-down current would exceed its limit.
+
+Each input pin must stay within -0.05 V to VDDA. Below about -0.1 V an off
+sampling switch or its dummy conducts at ff_hot and disturbs both held top
+plates. A differential input beyond full scale, within that pin range,
+converts to code 1023 or 0 with no fold-back.
 
 3. Operation
 ============
@@ -92,17 +106,19 @@ LSB-segment 8, 4, 2 and 1 units) moves from VMC to VREFN on the higher side
 and to VREFP on the lower side. One MSB unit weighs 32 LSB and one
 LSB-segment unit 2 LSB. After b1 the dummy of the higher side alone moves
 from VMC to VREFN, a 1-LSB step, and b0 is compared with no switch after it.
-DOUT and DRDY change at the falling edge of cycle 11, together with the
-start of the next sampling phase.
+DOUT and DRDY change at the same falling edge of cycle 11, together with
+the start of the next sampling phase. DOUT then holds for a whole
+conversion, so the receiving logic reads it on the falling edge of DRDY,
+one CLK period after the change, and never on the edge where both move.
 
 3.2 Full scale
 --------------
 
 The top plates are sampled with their parasitic capacitance, while the DAC
 steps are divided by it, so the full scale is 1.0 V x 16 Cu / (15 Cu +
-15/16 Ca + Cpt). On transistors the full scale is 0.979 V, from the
-offset and gain fit of the twelve-conversion bench (signoff run, all three
-corners, schematic). Inputs beyond it clip.
+15/16 Ca + Cpt). With the extracted array the full scale is 0.967 V at tt
+and 0.965 V at ff_hot, from the offset and gain fit of the twelve-conversion
+bench (signoff sim, extracted array). Inputs beyond it clip to 0 or 1023.
 
 3.3 Trim
 --------
@@ -134,11 +150,15 @@ periods after the release.
 4. Characteristics
 ==================
 
-The table below gives each figure of the specification with its limit, the
-figure measured and the run that made it, the signoff run of .ci/run on a
-clean clone. Every transistor figure is from
-the schematic with estimated wire loads. Rows whose bench is not built yet
-are listed in section 6.
+The table below gives each figure of the specification with its limit,
+the figure measured and the run that made it. Every transistor figure
+comes from the schematic switches, comparator and kit cells with the
+drawn array extracted (capacitance only). The runs are signoff sim runs of
+the benches at the corner given; the signoff run of .ci/run on a clean
+clone of this design had not finished when these were written, and the
+sine record (SNDR and power) and the ss_cold twelve-conversion figure of
+this design come only from it. Rows whose bench is not built yet are listed
+in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -148,60 +168,80 @@ are listed in section 6.
      - Limit
      - Measured
      - Corner
-     - Run (schematic)
-   * - SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
-     - at least 54 dB
-     - 61.53 dB
-     - tt
-     - signoff run, sine
-   * - Analog power at 200 kS/s (VDDA 0.251, VREFP 0.142, VREFN 0, VMC 0.0001 uW)
-     - at most 3 uW
-     - 0.393 uW
-     - tt
-     - signoff run, sine
+     - Run (extracted array)
    * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
      - at most 2 LSB
-     - 0.48 / 0.48 / 0.72 LSB
-     - tt / ss_cold / ff_hot
-     - signoff run, twelve
+     - 0.42 / 0.47 LSB
+     - tt / ff_hot
+     - signoff sim, twelve
    * - Full scale from the same fit
      - none
-     - 0.979 V
-     - all three
-     - signoff run, twelve
-   * - Bridge residual at the kept trim code, worst of 10 mismatch samples
+     - 0.967 / 0.965 V
+     - tt / ff_hot
+     - signoff sim, twelve
+   * - +1.2 V and -1.2 V about VMC, codes
+     - 1023 and 0
+     - 1023 and 0
+     - tt / ff_hot
+     - signoff sim, twelve
+   * - Bridge DNL at trim code 8, array alone
+     - at most 0.25 LSB (own row)
+     - 0.08 / 0.002 / 0.18 LSB
+     - tt / ss_cold / ff_hot
+     - signoff run of signoff/cdac_array.toml
+   * - Bridge residual at the kept trim code, nominal
      - at most 0.25 LSB
-     - 0.098 LSB
-     - ss_cold
-     - signoff run, trim
+     - 0.080 / 0.001 / 0.102 LSB
+     - tt / ss_cold / ff_hot
+     - signoff sim, trim
    * - Power-down current, VDDA, VREFP, VREFN and VMC
      - at most 100 nA
-     - 68.5 nA (tt 1.7 nA)
+     - 36.8 nA (VDDA 29.6, VREFN 3.3, VMC 3.8)
      - ff_hot
-     - signoff run, wake
+     - signoff sim, wake
    * - Release of PD to the first SAMPLE rise
      - at most 2 us
      - 0.794 us
-     - all three
-     - signoff run, wake
+     - ff_hot
+     - signoff sim, wake
    * - First code after release against the settled code
      - at most 1 LSB
      - 0 LSB
+     - ff_hot
+     - signoff sim, wake
+   * - Charge into VREFN on a bit's return to VMC
+     - at most 0.03 fC (own row)
+     - 0.006 / 0.001 / 0.008 fC
+     - tt / ss_cold / ff_hot
+     - signoff sim, bp_switch
+   * - VL from VMC at the end of sampling
+     - at most 0.05 LSB (own row)
+     - under 0.0001 LSB
      - all three
-     - signoff run, wake
+     - signoff sim, lsb_reset
    * - Comparator input-referred noise (.noise estimate, stretch row)
      - at most 0.5 mV
-     - 0.19 / 0.22 / 0.26 mV
-     - ss_cold / tt / ff_hot
-     - signoff run, comp_noise
+     - 0.22 / 0.19 / 0.26 mV
+     - tt / ss_cold / ff_hot
+     - signoff sim, comp_noise
+
+The full scale that the extracted array reaches, 0.965 to 0.967 V, agrees
+with the estimate of the plan's design review (finding R2), 1.0 V x 16 Cu /
+(15 Cu + 15/16 Ca + Cpt) = 0.965 V with the extracted top-plate wiring of 23
+to 30 fF and about 8 fF of switch and comparator as Cpt.
 
 The comparator noise is a .noise estimate of the preamplifier frozen at
 mid-integration, integrated over the integrator's noise bandwidth, because
 ngspice has no periodic noise analysis and its devices are silent in
-transient. The power-down design target of 50 nA at ff_hot is missed at
-68.5 nA, within the 100 nA limit. Of that, 61.9 nA flows from VDDA and
-3.3 nA each from VREFN and VMC; the share of each block has not been
-measured.
+transient. The integration time and the firing voltage come from a
+transient of the comparator in the same deck.
+
+The power section of the sine bench prints, beside the net power of each
+supply that the row uses, the charge that each reference draws, sources and
+takes back in a conversion, integrated on the solver's own time points.
+VMC sources charge while the bottom plates return to it and takes charge
+back while they leave it, so its net figure alone understates how hard it
+is worked.
 
 5. Plots
 ========
@@ -209,25 +249,34 @@ measured.
 Figure 1 is the spectrum of the 64-conversion sine record at tt, figure 2
 the error of the twelve conversions after the offset and gain fit at each
 corner, and figure 3 the bridge DNL by trim code at ss_cold. doc/plots.py
-makes them from the run folder of a signoff run.
+makes them from the run folder of a signoff run. Figure 4 is the drawn
+array, made from its GDS by layout/cdac_array_png.py.
 
 .. figure:: sine_spectrum.png
 
-   Figure 1. Sine record at tt, 64 conversions (signoff run, schematic).
+   Figure 1. Sine record at tt, 64 conversions (signoff run, extracted
+   array).
 
 .. figure:: twelve_error.png
 
-   Figure 2. Twelve-conversion error after fit (signoff run, schematic).
+   Figure 2. Twelve-conversion error after fit (signoff run, extracted
+   array).
 
 .. figure:: trim_dnl.png
 
    Figure 3. Bridge DNL by trim code, ss_cold, 10 mismatch samples (signoff
-   run, schematic).
+   run, extracted array).
+
+.. figure:: cdac_array_layout.png
+
+   Figure 4. The C-DAC array: 10 x 10 units of 6.7 um, the columns VLP VLN
+   TOPN TOPP TOPP TOPN VLN VLP with a ring of dummies, Ca and the trim bank
+   of the P side above and of the N side below (layout/cdac_array.tcl).
 
 6. Open items
 =============
 
-The rows below are not met or not measured yet, and stand in
+The items below are not met or not measured yet, and stand in
 signoff/pending with their reasons.
 
 .. list-table::
@@ -242,9 +291,14 @@ signoff/pending with their reasons.
      - Waits for the model.
    * - Routed logic: setup and hold slack, violations
      - The stock-flow script is not built yet.
-   * - Drawn and extracted C-DAC array
-     - Not drawn yet; every figure here is from the schematic.
-   * - Planted faults (two in circuits, one in the layout, one in the logic)
-     - Not built yet.
-   * - Block benches at the specification's crossings
-     - Not run yet.
+   * - Planted faults in the model and the logic
+     - Not built yet; the circuit fault (bp_return_charge) and the layout
+       fault (LVS of the array) are caught.
+   * - Device voltages of the bootstrap switch (design review R14)
+     - 1.371 V at ff_hot with a pin at -0.05 V and 1.40 V at the ss crossing
+       with fast passives and 1.32 V, above 1.32 V.
+   * - Hold leakage of the sampling switch (design review R9)
+     - Up to 1.72 LSB of held droop in five mismatch samples at ff_hot on
+       the block; not yet stopped.
+   * - Whole-converter mismatch records (design review R8 and R9)
+     - Built as make mismatch, not run to the end.

@@ -49,7 +49,9 @@ and the twelve-conversion record as three segments of five. No single run
 exceeds 15 CPU minutes. The sine bench took 9.5 minutes of wall time and 56
 CPU minutes on 8 cores. The whole of .ci/run (make check) on a clean clone
 with an empty HOME took 16.5 minutes of wall time and 123 CPU minutes on 8
-cores, so a machine with 2 cores needs a little over an hour.
+cores, so a machine with 2 cores needs a little over an hour. Those figures
+are of the schematic array; section 1.5 gives the cost on the extracted
+array.
 
 1.4 Timestep stops at a comparator decision
 -------------------------------------------
@@ -63,6 +65,30 @@ moved on the comparator output, lets it pass, so no one node is at fault.
 The benches now run such a segment once more with the trapezoidal method,
 and print fallback_runs; a second stop fails the bench. The wake bench at
 tt passes that way in the signoff run of .ci/run (fallback_runs = 1).
+
+1.5 CPU cost on the extracted array
+-----------------------------------
+
+With the array extracted and the new switch cells (about 730 transistors),
+the timing bench at tt (signoff sim, build/work/main/timing_tt) gave 90.9
+CPU seconds and 3863 time points for each conversion, against 35.1 s and
+3862 points on the schematic: the points are the same, each costs 2.6 times
+more. A sine segment of nine conversions therefore takes about 13.6 CPU
+minutes, still under the 15-minute limit of one run.
+
+1.6 Timestep stops at ss_cold
+-----------------------------
+
+The first twelve-conversion run at ss_cold on the extracted array (signoff
+sim, build/records/twelve_nominal) lost one segment: Gear stopped with
+"timestep too small" at 5.42 us and the trapezoidal rerun at 9.60 us, both
+with the cause unrecorded. The same deck with half the relative tolerance
+(reltol 5e-5) ran to the end and converted; Gear with abstol 1e-13 and
+chgtol 1e-16, and the trapezoidal method with those tolerances, ran past
+both places until they were stopped at 10.8 and 13.3 us to free the cores. A stopped
+segment now reruns with reltol 5e-5, then with the trapezoidal method, then
+with the tighter current and charge tolerances, and fails only if all four
+decks stop.
 
 2. Capacitor array and trim
 ===========================
@@ -85,7 +111,36 @@ switch leaves its drain junction, about 1 fF, in series with its Ct and so in
 Cc. Code 7 leaves one switch open and code 8 three, so that step adds about
 12 fF where a step of the 1 Ct bit adds about 9 fF. The worst residual at
 the kept code is half the largest step, 0.13 LSB, within the 0.25 LSB limit,
-so the junctions stay as they are.
+so the junctions stay as they are. Since an open Ct returns to VL (section
+3.7), no junction is in series with it; each step is now about 0.5 fF short
+of its Ct and the step from code 7 to 8 is 11.2 fF.
+
+2.3 Drawn array and its parasitics
+----------------------------------
+
+The array is drawn as one 10 x 10 grid of units, the 62 active units and
+two dummies in the middle 8 x 8 and a ring of 36 dummies, with the columns
+VLP VLN TOPN TOPP TOPP TOPN VLN VLP so that every bit of both sides has
+its centroid at the grid centre. Its C-only extraction (signoff extract of
+signoff/cdac_array.toml) puts 22.7 fF of wiring on TOPP and 29.5 fF on
+TOPN, of which about 10 fF a side comes with the 16 units' own top plates;
+TOPN pays about 4 fF more for the VSSA lines beside its columns, and no
+placement was found that shares that cost evenly with every bit centred.
+VLP and VLN carry 38.4 and 38.6 fF, which the trim absorbs. The bottom
+plates carry 13 to 64 fF of wiring, where the schematic had estimated 3 to
+10 fF; bit 8 with 52 fF still settles to 0.1 LSB in 83 ns at ss_cold in the
+bp_switch bench.
+
+2.4 Trim centre on the extracted array
+--------------------------------------
+
+On the extracted array with the new trim and reset switches, the trim
+bench (outside CI, build/work/main/trim_x) found the balance at code 7.71
+at tt, 7.99 at ss_cold and 7.37 at ff_hot with Ca at 7.27 um. With Ca at
+7.28 um (build/work/main/trim_x2) the balance moved to 8.00 at tt, past the
+middle of the range. Ca stays at 7.27 um, so the balance at tt lies between
+codes 7 and 8 and the nominal code 8 is within 0.18 LSB of the balance at
+every corner.
 
 3. Blocks
 =========
@@ -106,10 +161,12 @@ in moderate inversion under a wide tail switch. An always-on long tail
 device (0.15/1 um) now sets 3 to 8 uA over the corners, with a minimum
 clocked switch below it; the tt noise estimate fell from 0.32 to 0.22 mV.
 Its leakage at ff_hot was 9 nA until the minimum-length tail switch and
-0.2 um PMOS brought it to 3.0 nA. The noise bench takes the integration time
-and the firing voltage from the comparator's transient bench at each
-corner, through a table chosen by supply; the table must be renewed when
-the comparator changes.
+0.2 um PMOS brought it to 3.0 nA. The noise bench first took the
+integration time and the firing voltage from a table chosen by supply,
+which a crossing at another temperature or process read wrongly. It now
+runs a transient on one copy of the comparator in the same deck and
+freezes a second copy at the measured point; at tt, ss_cold and ff_hot it
+measures 4.28, 7.53 and 3.08 ns, as the table had, and the same noise.
 
 3.3 Bootstrapped switch
 -----------------------
@@ -121,6 +178,39 @@ its 1 kOhm source. Weak charging and grounding devices with a strong gate
 discharge cut the error to about 0.04 LSB. Power-down leakage was 7.4 nA a
 switch at ff_hot until the PMOS that are off in hold were lengthened, and
 is now 1.95 nA.
+
+That switch pulled its boosted gate, up to VIN + VDDA, to ground through
+one cascode, which put up to 1.85 V across it at turn-off (ff_hot, pin at
+VDDA); no sizing keeps such a path within 1.32 V. The gate now discharges
+onto the boost capacitor's bottom plate through a latch that floats on the
+boost capacitor and is flipped by a capacitive kick from sample_b. The
+failures met on the way, each with its fix:
+
+- Lowering the bottom plate before the gate made the switch open at an
+  input-dependent instant (390 to 620 ps at ss_cold, 0.2 LSB of tracking
+  error). The floating latch opens it within 20 ps of one instant at every
+  input level.
+- A single-device keeper to the bottom plate and the start device absorbed
+  the kick, so the latch did not flip. The keeper is two minimum devices in
+  series and the start device is gone.
+- The gate charge lifted the bottom plate by more than 1 V at turn-off.
+  150 fF to VSSA and 20 fF driven by the falling sample_true hold it within
+  0.05 V of VIN.
+- A fast drop of the boost island left top_control up to 0.3 V above ct.
+  The drop now follows a 2 ns gate ramp, and xfollow ties top_control to ct
+  above VDDA.
+- Weakly driven inner nodes were coupled 25 to 50 mV beyond the rails on
+  the edges. Loads and stronger pull-ups keep them within 20 mV.
+- Long-channel choices raised the hold current to 6.7 nA at ff_hot. Smaller
+  devices bring it to 2.45 nA a switch.
+
+The bootstrap bench now reads 1.26 V at tt, 1.18 V at ss_cold and 1.371 V
+at ff_hot as the largest voltage across any two terminals of a device
+(1.85 V before), and 1.339 V at ff_hot with both pins within full scale.
+The rest above 1.32 V is edge overshoot of inner logic nodes, and with a
+pin at -0.05 V the devices between VDDA and a node that follows the pin see
+VDDA + 0.05 V. The boost capacitor grew to 220 fF to keep Ron at 523 Ohm
+at ss_cold.
 
 3.4 Junction areas
 -------------------
@@ -139,4 +229,188 @@ top plates at opposite rails the held difference drifts by up to 3.8 LSB
 over a 4.2 us hold in the switch bench at ff_hot. In the converter the top
 plates move to VMC within the first comparisons, where the cross-coupled
 dummy cancels the leakage, and the twelve-conversion bench at ff_hot stays
-within 0.72 LSB of the fit.
+within 0.72 LSB of the fit. That cancellation holds only as well as the
+switch and the dummy match. The bootstrap_hold bench holds the top plates
+near VMC with the pins at 0 and 1.0 V for the 4.2 us of a conversion: at
+ff_hot the nominal droop is 0.12 LSB, and five mismatch samples read up to
+1.72 LSB. Before the plates reach VMC they sit near the rails for the first
+comparisons, which adds more (1.36 LSB nominal with 400 ns at the rails in a
+scratch bench). A T-switch whose middle node follows the higher pin in hold
+removed the droop in all five samples, but put up to 1.49 V on its
+middle-node devices and pulled the gate to -0.16 V at ff_hot, and was not
+adopted. The twelve-conversion record with mismatch (section 5) measures
+what reaches the codes.
+
+3.6 Bottom-plate switches
+-------------------------
+
+The first bottom-plate switch carried up to 0.033 fC of shoot-through from
+VMC into VREFN on each return (ff_hot), because its VMC enable rose one gate
+after the input while the VREFN gate fell after two. VMC now waits for
+both reference gates through a four-input NAND, and each reference gate
+waits for the VMC gate to open, which leaves 0.008 fC or less. The 18
+bottom-plate and dummy switches drew 55.7 nA in power-down at ff_hot,
+mostly through single off NMOS in their gates; stacked pairs and 0.5 um
+PMOS on every device that is off in power-down bring them to 25.2 nA. The
+lsb_reset bench then stopped with "timestep too small" at bit edges, at
+the bare middle nodes of the stacked devices; 0.2 fF wire loads on those
+nodes let Gear pass, with a trapezoidal rerun behind it.
+
+A planted fault that removes only the VMC wait in both cells moved the
+return charge from 0.006 to 0.010 fC at tt, too little to see, because the
+reference gate already lets go a stage before VMC closes. The planted
+circuit fault therefore takes the dummy's VMC NMOS from the buffered input,
+which reads 0.09 to 0.23 fC against a limit of 0.03 fC.
+
+3.7 LSB-node reset and trim switches
+------------------------------------
+
+VL settled with a 253 ns tail at ss_cold and kept 1.1 mV after 833 ns of
+sampling, because the 0.5 um reset and bit 4's 0.3 um VMC gate on 8 units
+set the slowest mode. A 2 um reset pair and LSB-segment VMC gates of 1.2,
+0.6, 0.3 and 0.3 um give 43 ns, or 71 ns with the reset NMOS at half width;
+the pair adds 2.4 fF to Cc. Open trim plates floated 0.25 to 0.5 V away
+from VL. They now return to VL through a minimum transmission gate and stay
+within 0.001 mV of VL once the DAC settles.
+
+4. Crossings
+============
+
+make crossings runs each block's shortest bench once, outside CI, at the
+crossings that the specification's ranges allow: slow and cold (ss_cold:
+ss, 1.08 V, 0 C, slow passives), fast and hot at low supply (ff_hot_low:
+ff, 1.08 V, 70 C, fast passives), and passives against transistors (ss at
+0 C with the fast passives, ff at 70 C with the slow ones, each at 1.08 and
+1.32 V). The corners live in records/bogbean_sar_records.toml, which CI
+does not run. The table below gives the figures of signoff sim runs of that
+configuration (build/records/crossings), on the schematic cells with the
+array extracted. The columns are ss_cold, ff_hot_low, ss with fast passives
+at 1.08 and 1.32 V, and ff with slow passives at 1.08 and 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss fast 1.08
+     - ss fast 1.32
+     - ff slow 1.08
+     - ff slow 1.32
+   * - bootstrap: tracking error, LSB
+     - 0.018
+     - 0.013
+     - 0.021
+     - 0.012
+     - 0.010
+     - 0.008
+   * - bootstrap: Ron, Ohm
+     - 523
+     - 437
+     - 550
+     - 302
+     - 421
+     - 290
+   * - bootstrap: largest device voltage, V
+     - 1.18
+     - 1.13
+     - 1.17
+     - **1.40**
+     - 1.14
+     - **1.38**
+   * - bootstrap: hold feedthrough, LSB
+     - 0.001
+     - 0.37
+     - 0.001
+     - 0.001
+     - 0.30
+     - 0.31
+   * - comparator: decision on 1 mV, ns
+     - 10.3
+     - 4.4
+     - 9.1
+     - 7.5
+     - 4.9
+     - 4.7
+   * - comparator: energy a comparison, fJ
+     - 69
+     - 85
+     - 63
+     - 100
+     - 94
+     - **166**
+   * - comp_noise: input noise, mV rms (.noise estimate)
+     - 0.19
+     - 0.28
+     - 0.20
+     - 0.19
+     - 0.25
+     - 0.23
+   * - bp_switch: charge into VREFN on the return, fC (row limit 0.03)
+     - 0.0008
+     - 0.017
+     - 0.0016
+     - 0.0064
+     - 0.014
+     - 0.0086
+   * - bp_switch: 8 Cu settled to 0.1 LSB, ns (target 100)
+     - 83
+     - 20
+     - 68
+     - 30
+     - 24
+     - 25
+   * - lsb_reset: VL from VMC after sampling, LSB (row limit 0.05)
+     - 7e-6
+     - 5e-5
+     - 7e-6
+     - 6e-7
+     - 5e-5
+     - 2e-5
+   * - lsb_reset: VL time constant, ns
+     - 43
+     - 4.3
+     - 35
+     - 2.8
+     - 5.0
+     - 1.7
+
+Every block works at every crossing: the comparator decides correctly in
+all eight comparisons, the switches settle and the reset returns VL. Three
+figures miss a first-cut target of the architecture, none of them a row.
+The bootstrap switch puts 1.40 V on a device at ss with fast passives and
+1.32 V, and 1.38 V at ff with slow passives and 1.32 V, above the 1.32 V of
+sg13_lv (design review R14, pending as bootstrap_device_voltage). The
+comparator spends 166 fJ a comparison at ff with slow passives and 1.32 V
+against a 150 fJ target; the power row is held at tt, where it spends far
+less. The hold feedthrough at ff exceeds the 0.1 LSB target, which the
+architecture sets at ss, as it did at ff_hot before.
+
+5. Mismatch records
+===================
+
+Two whole-converter records with fixed-seed MOS and MIM mismatch samples
+are built as make mismatch, from records/bogbean_sar_records.toml: the
+memory bench at ss_cold (design review R8), which converts full-scale and
+mid-scale inputs alternately with repeats and prints the largest code
+difference of an input converted after another against the same input
+converted after itself, and the twelve-conversion bench at ss_cold and
+ff_hot (R9), whose codes are compared with the nominal run. Both were
+started with five samples and stopped unfinished, because their 55
+whole-converter runs, at about 91 CPU seconds a conversion on the extracted
+array, did not fit beside the CI run on the same cores. No figure of them
+is recorded here, and both stand in signoff/pending.
+
+What was run on the blocks instead: the lsb_reset bench at ss_cold with
+the reset NMOS at half width (a device about 2.5 sigma slow doubles the
+time constant) gives a VL time constant of 71 ns, so the 833 ns of
+sampling is eleven time constants and VL ends within 0.001 mV of VMC. The
+bootstrap_hold bench at ff_hot with five mismatch samples reads up to
+1.72 LSB of held droop with the pins at 0 and 1.0 V (section 3.5), so the
+R9 record is expected to move codes near full scale by more than 1 LSB in
+some samples; the switch's leak is not stopped yet.
+
+The nominal twelve-conversion run at ss_cold and ff_hot
+(build/records/twelve_nominal) read at ff_hot the codes 34 121 208 294 381
+468 555 642 729 815 902 989, within 0.47 LSB of the fit.

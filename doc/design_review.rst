@@ -109,4 +109,124 @@ Two risks could not be shown without simulation. The VMC transmission gate
 has little overdrive at ss, 1.08 V and 0 C, in the settling path of every
 bit, and the sampling switch leaks from the top plate during the conversion
 at ff and 70 C. The twelve-conversion bench at ss_cold and ff_hot measures
-both in the whole converter.
+both in the whole converter. The first is also measured on the block: the
+bp_switch bench settles bit 8 (8 Cu with its extracted wiring) to 0.1 LSB
+in 83 ns at ss_cold, where the NMOS carries the current with about 0.1 V of
+overdrive and the PMOS is nearly off. The second became finding R9.
+
+4. Review of the first circuit
+==============================
+
+The first whole converter on transistors was reviewed by reading every
+netlist, the logic and the benches, and by runs on the schematic at tt,
+ss_cold and ff_hot. The table below gives each finding with its failing
+case, its severity, the fix, and the test or run that covers it now. The
+runs named are signoff sim runs on the schematic cells with the drawn array
+extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8
+     - The LSB-node reset (0.5 um) and the LSB-segment VMC gates (0.3 um)
+       return VL to VMC with a time constant of about 210 ns at ss_cold, so
+       a reset device 2.5 sigma slow leaves a memory of the previous code
+       of about 0.5 LSB.
+     - Serious
+     - The reset pair is 2 um and the LSB-segment VMC gates are 1.2, 0.6,
+       0.3 and 0.3 um, sized for their load during sampling. The VL time
+       constant at ss_cold fell from 253 ns to 43 ns, and to 71 ns with the
+       reset NMOS at half width.
+     - The lsb_reset bench and the row vl_reset (VL's distance from VMC at
+       the end of sampling, at every corner, in CI). The memory record at
+       ss_cold with five mismatch samples (design notes, section 5).
+   * - R9
+     - With an input pin near 0 V the off sampling switch or its dummy
+       leaks about 1 nA at ff_hot, and the two cancel only as well as they
+       match, which can move a held code over the 4.2 us of conversion.
+     - Serious
+     - Open. The bootstrap_hold bench shows up to 1.7 LSB of droop in five
+       mismatch samples at ff_hot with the top plates near VMC and the pins
+       at 0 and 1.0 V. A T-switch with its middle node at the higher pin
+       removed the droop but put up to 1.49 V on its middle-node devices,
+       and was not adopted.
+     - The twelve-conversion record at ff_hot with five mismatch samples
+       (design notes, section 5), and the bootstrap_hold bench.
+   * - R10
+     - At VDDA = 1.32 V and VDDD = 1.08 V a logic high leaves every
+       VDDA-supplied first PMOS 0.24 V from off, and the power-down current
+       passes 100 nA.
+     - Serious
+     - VDDD carries the same voltage as VDDA within 50 mV. Every corner
+       sets them equal.
+     - The datasheet, section 2.
+   * - R11
+     - An open trim capacitor's bottom plate floats, goes below ground with
+       VL and lets the off trim switch conduct, moving about 9 fC onto VL
+       after a long power-down.
+     - Minor
+     - An open Ct returns to VL through a minimum transmission gate, so no
+       node floats; the path to VSSA is a stacked pair.
+     - The lsb_reset bench prints the open plate against VL (under 0.001 mV
+       once the DAC settles); the wake bench at trim code 8 in CI.
+   * - R12
+     - Power averaged on a uniform grid hit sub-nanosecond spikes at a few
+       phases only, and VMC showed only its net charge.
+     - Minor
+     - Charge is integrated on the solver's own time points, cut at each
+       zero crossing. The sine bench prints each reference's drawn, sourced
+       and returned charge a conversion beside the power row.
+     - tests/test_converter.py: a train of 0.1 ns pulses off the grid, and a
+       ramp through zero in both signs.
+   * - R13
+     - On the return from VREFN to VMC the VMC gate closed one gate delay
+       before the VREFN gate opened, shorting VMC to VREFN briefly.
+     - Minor
+     - The VMC enable is a NAND of both inputs and both reference gates, and
+       each reference gate waits for the VMC gate to open, in bp_switch and
+       dummy_switch. The overlap charge fell from 0.033 fC to 0.008 fC at
+       ff_hot.
+     - The bp_switch bench and the row bp_return_charge (at every corner,
+       in CI), with the planted fault circuit_dummy_vmc_early.
+   * - R14
+     - The bootstrap switch put up to 1.85 V across its gate cascode and
+       VDDA + 0.2 V on two PMOS at every turn-off, above the 1.32 V that
+       sg13_lv allows.
+     - Minor
+     - The gate now discharges onto the boost capacitor's bottom plate
+       through a latch that floats on the boost capacitor, so no device
+       sits between the boosted gate and ground. At ff_hot the worst device
+       sees 1.339 V with the pins within full scale and 1.371 V with a pin
+       at -0.05 V, and at ss with fast passives and 1.32 V it sees 1.40 V.
+       Partly open.
+     - The bootstrap bench prints max_vgs_v, max_vgd_v, max_vds_v and
+       max_full_scale_v at every corner and at the crossings.
+   * - R15
+     - The trim bench held the top plates at VMC through 100 GOhm, with no
+       comparator on them.
+     - Minor
+     - The top plates sample VMC through the real sampling switches and
+       carry the comparator with its output loads.
+     - The trim bench (row bridge_residual, ten mismatch samples at
+       ss_cold, in CI).
+   * - R16
+     - The comparator noise bench took its integration time and firing
+       voltage from a table chosen by supply.
+     - Minor
+     - One deck runs a transient on one copy of the comparator and freezes a
+       second copy at the measured point for .noise.
+     - The comp_noise bench at every corner (CI) and at the crossings.
+   * - R17
+     - The pin range, the clipping beyond full scale and the DOUT timing
+       were unstated.
+     - Minor
+     - The datasheet states the pin range (-0.05 V to VDDA), the clipping
+       to 0 or 1023, and that DOUT is read on DRDY's falling edge.
+     - The twelve-conversion bench converts +-1.2 V about VMC and prints the
+       codes and over_range_misses at every corner (CI).

@@ -32,45 +32,61 @@ dummy node <-- dummy_switch (VMC or VREFN), one per side
 
 Every block is one file under circuits/. The top level
 circuits/bogbean_sar.spice joins them with the logic, which enters ngspice
-through d_cosim from rtl/sar_ctrl.sv.
+through d_cosim from rtl/sar_ctrl.sv. Both sides' capacitor arrays are drawn
+as one common-centroid array by layout/cdac_array.tcl (Magic), and every
+whole-converter bench simulates its C-only extraction.
+
+![C-DAC array layout](doc/cdac_array_layout.png)
 
 ## 2. Results
 
-The table below holds the figure of each row of the specification from the
-signoff run that .ci/run made on a clean clone. Every transistor figure comes from the schematic, with
-estimated wire loads and the C-DAC as schematic capacitors; the array is not
-drawn yet, so none comes from an extracted layout.
+The table below holds the figure of each row of the specification and of
+the project's own rows, from signoff sim runs of each bench at the corners
+given. Every transistor figure comes from the schematic switches and
+comparator with the drawn C-DAC array extracted (capacitance only). The
+signoff run of .ci/run on a clean clone of this design had not finished
+when this table was written, so the sine record (main_typical and
+analog_power) and the twelve-conversion figure at ss_cold of this design
+come only from that run; the last such figures, 61.53 dB and 0.393 uW, were
+of the schematic array and the earlier switches.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 61.53 dB | tt | schematic | signoff run, sine |
-| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.393 uW | tt | schematic | signoff run, sine |
-| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.48, 0.48, 0.72 LSB | tt, ss_cold, ff_hot | schematic | signoff run, twelve |
-| Full scale from the same fit (design review R2) | none | 0.979 V | all three | schematic | signoff run, twelve |
-| bridge_residual: worst of 10 mismatch samples at the kept code | at most 0.25 LSB | 0.098 LSB | ss_cold | schematic | signoff run, trim |
-| pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 68.5 nA | ff_hot | schematic, array not extracted | signoff run, wake |
-| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | schematic | signoff run, wake |
-| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | schematic | signoff run, wake |
-| comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run, comp_noise |
-| logic_bench: failed checks of the RTL bench | 0 | 0 | none | Icarus | signoff run, logic |
-| logic_reset: unknown outputs after reset | 0 | 0 | none | Icarus | signoff run, logic |
-| sndr, sndr_stretch, dnl | model rows | not measured | | model not built | signoff/pending |
-| model_agreement | at most 1 LSB | not measured | | model not built | signoff/pending |
+| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | not measured on this design yet | tt | extracted array | signoff run, sine |
+| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | not measured on this design yet | tt | extracted array | signoff run, sine |
+| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.42, 0.47 LSB | tt, ff_hot | extracted array | signoff sim, twelve |
+| Full scale from the same fit (design review R2) | none | 0.967, 0.965 V | tt, ff_hot | extracted array | signoff sim, twelve |
+| Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | tt, ff_hot | extracted array | signoff sim, twelve |
+| bridge_residual: kept trim code, nominal | at most 0.25 LSB | 0.080, 0.001, 0.102 LSB | tt, ss_cold, ff_hot | extracted array | signoff sim, trim |
+| pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 36.8 nA | ff_hot | extracted array | signoff sim, wake |
+| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | ff_hot | extracted array | signoff sim, wake |
+| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | ff_hot | extracted array | signoff sim, wake |
+| array_bridge_dnl (own): bridge DNL at trim code 8, array alone | at most 0.25 LSB | 0.178 LSB | ff_hot | extracted array | signoff run, cdac_array |
+| bp_return_charge (own): charge into VREFN on a return to VMC | at most 0.03 fC | 0.008 fC | ff_hot | schematic | signoff sim, bp_switch |
+| vl_reset (own): VL from VMC at the end of sampling | at most 0.05 LSB | under 0.0001 LSB | all three | schematic, array extracted | signoff sim, lsb_reset |
+| comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff sim, comp_noise |
+| logic_bench, logic_reset | 0 | 0 | none | Icarus | make check |
+| sndr, sndr_stretch, dnl, model_agreement | model rows | not measured | | model not built | signoff/pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow rows | not measured | | flow not built | signoff/pending |
 
-The wake bench at tt stops with "timestep too small" at a comparator
-decision, and its figures at tt come from the fallback run with the
-trapezoidal method that the bench then makes (design notes, section 1.4).
-
+The drawn array passes DRC and LVS (signoff run of signoff/cdac_array.toml:
+SIGNOFF PASS), and its planted layout fault is caught by LVS.
 ## 3. Use
 
-`make` builds the logic model and converts the -1 dBFS sine at tt, printing
-the SNDR, the analog power and the 64 codes. `make check` builds everything
-from source, lints and tests the logic, runs pytest, runs `signoff run
-signoff/bogbean_sar.toml` and prints signoff/pending. `.ci/run` installs what
-the checks use and calls `make check`. `make timing` runs the four-conversion
-timing bench, and `python3 doc/plots.py` redraws the datasheet's plots after
-a signoff run.
+`make` builds the logic model and the array's GDS and converts the -1 dBFS
+sine at tt, printing the SNDR, the analog power and the 64 codes. `make
+check` builds everything from source, lints and tests the logic, runs
+pytest, runs `signoff run` on signoff/cdac_array.toml (the drawn array: DRC,
+LVS, extraction and its row) and on signoff/bogbean_sar.toml (the
+converter), and prints signoff/pending. `.ci/run` installs what the checks
+use and calls `make check`.
+
+Records outside CI are make targets: `make timing` runs the four-conversion
+timing bench, `make crossings` each block's shortest bench at the corner
+crossings, and `make mismatch` the whole converter with fixed-seed mismatch
+samples, from records/bogbean_sar_records.toml. `python3 doc/plots.py`
+redraws the datasheet's plots after a signoff run, and `make layout-png` the
+picture of the array.
 
 The project needs these tools:
 
@@ -78,6 +94,7 @@ The project needs these tools:
   only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed is listed in signoff/pending.
 - ngspice 45 with XSPICE d_cosim, and the IHP SG13G2 kit under $PDK_ROOT.
+- Magic, which draws the array; KLayout draws its picture.
 - Verilator (the d_cosim library is built by `ngspice vlnggen`) and Icarus
   Verilog.
 - Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
@@ -89,9 +106,11 @@ The repository holds the folders below.
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a block, and the top level |
+| layout/ | Magic script of the common-centroid C-DAC array and its picture |
+| records/ | Configuration of the crossings and mismatch records outside CI |
 | rtl/ | Conversion control and its d_cosim wrapper |
 | benches/ | ngspice decks and the scripts that run and read them |
 | model/ | Code files, SNDR, fit error, DNL and the trim procedure |
 | signoff/ | Configuration, the locked limits and the pending list |
-| tests/ | pytest cases, test inputs (cases/) and the logic bench (logic/) |
+| tests/ | pytest cases, test inputs (cases/), planted faults (faults/) and the logic bench (logic/) |
 | doc/ | Datasheet, design review, design notes and plots |
