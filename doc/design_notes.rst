@@ -387,6 +387,11 @@ against a 150 fJ target; the power row is held at tt, where it spends far
 less. The hold feedthrough at ff exceeds the 0.1 LSB target, which the
 architecture sets at ss, as it did at ff_hot before.
 
+The trim bench (the array with lsb_reset and trim_switch) and the wake
+bench of the whole converter were started at the same crossings and
+stopped unfinished, because they did not fit beside the CI run on the same
+cores. They are not in the table and stand in signoff/pending.
+
 5. Mismatch records
 ===================
 
