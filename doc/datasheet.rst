@@ -116,9 +116,9 @@ one CLK period after the change, and never on the edge where both move.
 
 The top plates are sampled with their parasitic capacitance, while the DAC
 steps are divided by it, so the full scale is 1.0 V x 16 Cu / (15 Cu +
-15/16 Ca + Cpt). With the extracted array the full scale is 0.967 V at tt
-and 0.965 V at ff_hot, from the offset and gain fit of the twelve-conversion
-bench (signoff sim, extracted array). Inputs beyond it clip to 0 or 1023.
+15/16 Ca + Cpt). With the extracted array the full scale is 0.967 V at tt,
+0.970 V at ss_cold and 0.965 V at ff_hot, from the offset and gain fit of
+the twelve-conversion bench (signoff run of .ci/run, extracted array). Inputs beyond it clip to 0 or 1023.
 
 3.3 Trim
 --------
@@ -155,9 +155,9 @@ the figure measured and the run that made it. Every transistor figure
 comes from the schematic switches, comparator and kit cells with the
 drawn array extracted (capacitance only). The runs are signoff sim runs of
 the benches at the corner given; the signoff run of .ci/run on a clean
-clone of this design had not finished when these were written, and the
-sine record (SNDR and power) and the ss_cold twelve-conversion figure of
-this design come only from it. Rows whose bench is not built yet are listed
+clone of this design had not finished when these were written; its
+twelve-conversion figures are given, and the sine record (SNDR and power)
+of this design comes only from it. Rows whose bench is not built yet are listed
 in section 6.
 
 .. list-table::
@@ -171,19 +171,19 @@ in section 6.
      - Run (extracted array)
    * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
      - at most 2 LSB
-     - 0.42 / 0.47 LSB
-     - tt / ff_hot
-     - signoff sim, twelve
+     - 0.42 / 0.48 / 0.47 LSB
+     - tt / ss_cold / ff_hot
+     - signoff run of .ci/run, twelve
    * - Full scale from the same fit
      - none
-     - 0.967 / 0.965 V
-     - tt / ff_hot
-     - signoff sim, twelve
+     - 0.967 / 0.970 / 0.965 V
+     - tt / ss_cold / ff_hot
+     - signoff run of .ci/run, twelve
    * - +1.2 V and -1.2 V about VMC, codes
      - 1023 and 0
      - 1023 and 0
-     - tt / ff_hot
-     - signoff sim, twelve
+     - all three
+     - signoff run of .ci/run, twelve
    * - Bridge DNL at trim code 8, array alone
      - at most 0.25 LSB (own row)
      - 0.08 / 0.002 / 0.18 LSB
@@ -225,7 +225,7 @@ in section 6.
      - tt / ss_cold / ff_hot
      - signoff sim, comp_noise
 
-The full scale that the extracted array reaches, 0.965 to 0.967 V, agrees
+The full scale that the extracted array reaches, 0.965 to 0.970 V, agrees
 with the estimate of the plan's design review (finding R2), 1.0 V x 16 Cu /
 (15 Cu + 15/16 Ca + Cpt) = 0.965 V with the extracted top-plate wiring of 23
 to 30 fF and about 8 fF of switch and comparator as Cpt.

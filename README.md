@@ -46,17 +46,17 @@ given. Every transistor figure comes from the schematic switches and
 comparator with the drawn C-DAC array extracted (capacitance only). The
 signoff run of .ci/run on a clean clone of this design had not finished
 when this table was written, so the sine record (main_typical and
-analog_power) and the twelve-conversion figure at ss_cold of this design
-come only from that run; the last such figures, 61.53 dB and 0.393 uW, were
-of the schematic array and the earlier switches.
+analog_power) of this design comes only from that run; the last such figures, 61.53 dB and 0.393 uW, were
+of the schematic array and the earlier switches. The twelve-conversion
+figures below are from that clean-clone run.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | not measured on this design yet | tt | extracted array | signoff run, sine |
 | analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | not measured on this design yet | tt | extracted array | signoff run, sine |
-| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.42, 0.47 LSB | tt, ff_hot | extracted array | signoff sim, twelve |
-| Full scale from the same fit (design review R2) | none | 0.967, 0.965 V | tt, ff_hot | extracted array | signoff sim, twelve |
-| Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | tt, ff_hot | extracted array | signoff sim, twelve |
+| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.42, 0.48, 0.47 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
+| Full scale from the same fit (design review R2) | none | 0.967, 0.970, 0.965 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
+| Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | all three | extracted array | signoff run of .ci/run, twelve |
 | bridge_residual: kept trim code, nominal | at most 0.25 LSB | 0.080, 0.001, 0.102 LSB | tt, ss_cold, ff_hot | extracted array | signoff sim, trim |
 | pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 36.8 nA | ff_hot | extracted array | signoff sim, wake |
 | wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | ff_hot | extracted array | signoff sim, wake |
