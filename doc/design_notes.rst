@@ -88,7 +88,9 @@ chgtol 1e-16, and the trapezoidal method with those tolerances, ran past
 both places until they were stopped at 10.8 and 13.3 us to free the cores. A stopped
 segment now reruns with reltol 5e-5, then with the trapezoidal method, then
 with the tighter current and charge tolerances, and fails only if all four
-decks stop.
+decks stop. In the clean-clone signoff run of .ci/run, the twelve-conversion
+bench at ss_cold and at ff_hot each reran one segment that way
+(fallback_runs = 1) and converted within 0.48 LSB of the fit.
 
 2. Capacitor array and trim
 ===========================
