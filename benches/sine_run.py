@@ -2,8 +2,8 @@
 # sine_run.py
 # Coherent near-Nyquist sine record on transistors, SNDR and power
 # ----------------------------------------------------------------------------
-"""64 conversions of a -1 dBFS sine at 31/64 fs (96.875 kHz), run as eight
-segments of eight conversions, each with one lead-in conversion."""
+"""64 conversions of a -1 dBFS sine at 31/64 fs (96.875 kHz), run as sixteen
+segments of four conversions, each with one lead-in conversion."""
 
 import math
 import os
@@ -19,7 +19,7 @@ from model.measure import sndr_db  # noqa: E402
 
 RECORD = 64
 CYCLES = 31
-SEGMENTS = 8
+SEGMENTS = 16
 LEVEL_DBFS = -1.0
 FULL_SCALE_V = 1.0
 TRIM_CODE = 8

@@ -73,8 +73,12 @@ With the array extracted and the new switch cells (about 730 transistors),
 the timing bench at tt (signoff sim, build/work/main/timing_tt) gave 90.9
 CPU seconds and 3863 time points for each conversion, against 35.1 s and
 3862 points on the schematic: the points are the same, each costs 2.6 times
-more. A sine segment of nine conversions therefore takes about 13.6 CPU
-minutes, still under the 15-minute limit of one run.
+more. A sine segment of nine conversions would take about 13.6 CPU
+minutes by that figure, and took 17.5 CPU minutes in the clean-clone
+signoff run, with the other benches on the same cores, over the 15-minute
+limit of one run. The sine record now runs as sixteen segments of five
+conversions (one lead-in), about 7.6 CPU minutes each; that split was made
+after the clean-clone run and has not been run yet.
 
 1.6 Timestep stops at ss_cold
 -----------------------------

@@ -82,9 +82,11 @@ built yet says so, and its row in signoff/pending stays open until it is.
        one transient, beyond the 30-minute aim and near the CI limit.
      - Serious
      - A timing run of four conversions comes first. No single run exceeds
-       15 CPU minutes: the sine record runs as eight segments of eight
+       15 CPU minutes: the sine record runs as sixteen segments of four
        conversions and the twelve-conversion record as three of four, each
-       with a lead-in conversion.
+       with a lead-in conversion. On the extracted array a segment of eight
+       conversions took 17.5 CPU minutes, so the sine record was split
+       again from eight segments to sixteen.
      - The timing bench (make timing), recorded in the design notes with
        the wall time of make check.
    * - R6
