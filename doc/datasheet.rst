@@ -169,6 +169,16 @@ in section 6.
      - Measured
      - Corner
      - Run (extracted array)
+   * - SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
+     - at least 54 dB
+     - 61.30 dB
+     - tt
+     - signoff run of .ci/run, sine
+   * - Analog power at 200 kS/s (VDDA 0.304, VREFP 0.170, VREFN 0, VMC 0.0004 uW)
+     - at most 3 uW
+     - 0.475 uW
+     - tt
+     - signoff run of .ci/run, sine
    * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
      - at most 2 LSB
      - 0.42 / 0.48 / 0.47 LSB
@@ -241,7 +251,29 @@ supply that the row uses, the charge that each reference draws, sources and
 takes back in a conversion, integrated on the solver's own time points.
 VMC sources charge while the bottom plates return to it and takes charge
 back while they leave it, so its net figure alone understates how hard it
-is worked.
+is worked. The table below gives the charge of one conversion at tt from
+the same sine record (signoff run of .ci/run, extracted array).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Reference
+     - Net drawn
+     - Sourced
+     - Taken back
+   * - VREFP
+     - 850.8 fC
+     - 863.3 fC
+     - 12.5 fC
+   * - VREFN
+     - -854.3 fC
+     - 21.3 fC
+     - 875.7 fC
+   * - VMC
+     - 3.8 fC
+     - 349.8 fC
+     - 346.0 fC
 
 5. Plots
 ========

@@ -41,19 +41,17 @@ whole-converter bench simulates its C-only extraction.
 ## 2. Results
 
 The table below holds the figure of each row of the specification and of
-the project's own rows, from signoff sim runs of each bench at the corners
-given. Every transistor figure comes from the schematic switches and
-comparator with the drawn C-DAC array extracted (capacitance only). The
-signoff run of .ci/run on a clean clone of this design had not finished
-when this table was written, so the sine record (main_typical and
-analog_power) of this design comes only from that run; the last such figures, 61.53 dB and 0.393 uW, were
-of the schematic array and the earlier switches. The twelve-conversion
-figures below are from that clean-clone run.
+the project's own rows. Every transistor figure comes from the schematic
+switches and comparator with the drawn C-DAC array extracted (capacitance
+only). The sine and twelve-conversion figures are from the signoff run of
+.ci/run on a clean clone, with the sine record then in eight segments of
+eight conversions (it now runs as sixteen of four); the others are from
+signoff sim runs of each bench at the corners given.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | not measured on this design yet | tt | extracted array | signoff run, sine |
-| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | not measured on this design yet | tt | extracted array | signoff run, sine |
+| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 61.30 dB | tt | extracted array | signoff run of .ci/run, sine |
+| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.475 uW | tt | extracted array | signoff run of .ci/run, sine |
 | twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.42, 0.48, 0.47 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | Full scale from the same fit (design review R2) | none | 0.967, 0.970, 0.965 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | all three | extracted array | signoff run of .ci/run, twelve |
