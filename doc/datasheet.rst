@@ -153,12 +153,12 @@ periods after the release.
 The table below gives each figure of the specification with its limit,
 the figure measured and the run that made it. Every transistor figure
 comes from the schematic switches, comparator and kit cells with the
-drawn array extracted (capacitance only). The runs are signoff sim runs of
-the benches at the corner given; the signoff run of .ci/run on a clean
-clone of this design had not finished when these were written; its
-twelve-conversion figures are given, and the sine record (SNDR and power)
-of this design comes only from it. Rows whose bench is not built yet are listed
-in section 6.
+drawn array extracted (capacitance only). The sine and twelve-conversion
+figures come from the signoff run of .ci/run on a clean clone, with the
+sine record then in eight segments of eight conversions (it now runs as
+sixteen of four); the others come from signoff sim runs of the benches at
+the corner given. Rows whose bench is not built yet are listed in section
+6.
 
 .. list-table::
    :header-rows: 1
