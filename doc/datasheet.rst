@@ -206,19 +206,19 @@ the corner given. Rows whose bench is not built yet are listed in section
      - signoff sim, trim
    * - Power-down current, VDDA, VREFP, VREFN and VMC
      - at most 100 nA
-     - 36.8 nA (VDDA 29.6, VREFN 3.3, VMC 3.8)
+     - 37.7 nA (tt 1.7, ss_cold 0.7)
      - ff_hot
-     - signoff sim, wake
+     - signoff run of .ci/run, wake
    * - Release of PD to the first SAMPLE rise
      - at most 2 us
      - 0.794 us
-     - ff_hot
-     - signoff sim, wake
+     - all three
+     - signoff run of .ci/run, wake
    * - First code after release against the settled code
      - at most 1 LSB
      - 0 LSB
-     - ff_hot
-     - signoff sim, wake
+     - all three
+     - signoff run of .ci/run, wake
    * - Charge into VREFN on a bit's return to VMC
      - at most 0.03 fC (own row)
      - 0.006 / 0.001 / 0.008 fC

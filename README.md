@@ -43,8 +43,8 @@ whole-converter bench simulates its C-only extraction.
 The table below holds the figure of each row of the specification and of
 the project's own rows. Every transistor figure comes from the schematic
 switches and comparator with the drawn C-DAC array extracted (capacitance
-only). The sine and twelve-conversion figures are from the signoff run of
-.ci/run on a clean clone, with the sine record then in eight segments of
+only). The sine, twelve-conversion, wake and own-row figures are from the
+signoff run of .ci/run on a clean clone, with the sine record then in eight segments of
 eight conversions (it now runs as sixteen of four); the others are from
 signoff sim runs of each bench at the corners given.
 
@@ -56,12 +56,12 @@ signoff sim runs of each bench at the corners given.
 | Full scale from the same fit (design review R2) | none | 0.967, 0.970, 0.965 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | all three | extracted array | signoff run of .ci/run, twelve |
 | bridge_residual: kept trim code, nominal | at most 0.25 LSB | 0.080, 0.001, 0.102 LSB | tt, ss_cold, ff_hot | extracted array | signoff sim, trim |
-| pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 36.8 nA | ff_hot | extracted array | signoff sim, wake |
-| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | ff_hot | extracted array | signoff sim, wake |
-| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | ff_hot | extracted array | signoff sim, wake |
+| pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 37.7 nA | ff_hot | extracted array | signoff run of .ci/run, wake |
+| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | extracted array | signoff run of .ci/run, wake |
+| wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | extracted array | signoff run of .ci/run, wake |
 | array_bridge_dnl (own): bridge DNL at trim code 8, array alone | at most 0.25 LSB | 0.178 LSB | ff_hot | extracted array | signoff run, cdac_array |
-| bp_return_charge (own): charge into VREFN on a return to VMC | at most 0.03 fC | 0.008 fC | ff_hot | schematic | signoff sim, bp_switch |
-| vl_reset (own): VL from VMC at the end of sampling | at most 0.05 LSB | under 0.0001 LSB | all three | schematic, array extracted | signoff sim, lsb_reset |
+| bp_return_charge (own): charge into VREFN on a return to VMC | at most 0.03 fC | 0.0092 fC | ff_hot | schematic | signoff run of .ci/run, bp_switch |
+| vl_reset (own): VL from VMC at the end of sampling | at most 0.05 LSB | 0.000016 LSB | ff_hot | schematic, array extracted | signoff run of .ci/run, lsb_reset |
 | comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff sim, comp_noise |
 | logic_bench, logic_reset | 0 | 0 | none | Icarus | make check |
 | sndr, sndr_stretch, dnl, model_agreement | model rows | not measured | | model not built | signoff/pending |
