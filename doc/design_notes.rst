@@ -425,3 +425,19 @@ some samples; the switch's leak is not stopped yet.
 The nominal twelve-conversion run at ss_cold and ff_hot
 (build/records/twelve_nominal) read at ff_hot the codes 34 121 208 294 381
 468 555 642 729 815 902 989, within 0.47 LSB of the fit.
+
+6. Continuous integration
+=========================
+
+The run of .ci/run on a clean clone with an empty HOME took 60.3 minutes of
+wall time and 433 CPU minutes on 8 cores, with other runs of these records
+on the same cores for part of it. signoff/cdac_array.toml ended SIGNOFF
+PASS. signoff/bogbean_sar.toml ended SIGNOFF FAIL on one row: in the trim
+bench at ss_cold, mismatch sample 2 stopped with "timestep too small" at
+the 800 ns control edge of trim code 11, so bridge_residual had no value
+in one of ten samples; every other row was met or is listed in
+signoff/pending. The trim bench now runs with reltol 5e-5 in place of
+1e-4, which is what let the whole-converter segment pass its stop (section
+1.6). Its rerun at ss_cold with the ten samples (signoff sim,
+build/work/main/trim_fix2) had not finished when this was written, so the
+change is not yet shown to clear the stop.
