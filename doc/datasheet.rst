@@ -281,7 +281,8 @@ the same sine record (signoff run of .ci/run, extracted array).
 Figure 1 is the spectrum of the 64-conversion sine record at tt, figure 2
 the error of the twelve conversions after the offset and gain fit at each
 corner, and figure 3 the bridge DNL by trim code at ss_cold. doc/plots.py
-makes them from the run folder of a signoff run. Figure 4 is the drawn
+makes them from the run folder of a signoff run; figures 1 and 2 come from
+the clean-clone run of .ci/run on the extracted array. Figure 4 is the drawn
 array, made from its GDS by layout/cdac_array_png.py.
 
 .. figure:: sine_spectrum.png
@@ -297,7 +298,8 @@ array, made from its GDS by layout/cdac_array_png.py.
 .. figure:: trim_dnl.png
 
    Figure 3. Bridge DNL by trim code, ss_cold, 10 mismatch samples (signoff
-   run, extracted array).
+   run of the earlier schematic array; not yet redrawn on the extracted
+   array, whose run lost one sample).
 
 .. figure:: cdac_array_layout.png
 
