@@ -101,9 +101,7 @@ xtrn ctn3 ctn2 ctn1 ctn0 vln trim3 trim2 trim1 trim0 vdda 0 trim_switch
 * the floating nodes at VMC, the SR latch in one state, everything else at
 * ground, and 600 ns of PD and sampling bring every node to its start.
 .ic v(outp)=0 v(outn)={vdd} v(topp)={vmc} v(topn)={vmc} v(vlp)={vmc} v(vln)={vmc}
-* Gear stopped with "timestep too small" at a control edge in one mismatch
-* sample at ss_cold with reltol 1e-4; half of it runs through.
-.option method=gear reltol=5e-5 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(topp) v(topn)
 .tran 1n 950n uic
 

@@ -436,8 +436,10 @@ PASS. signoff/bogbean_sar.toml ended SIGNOFF FAIL on one row: in the trim
 bench at ss_cold, mismatch sample 2 stopped with "timestep too small" at
 the 800 ns control edge of trim code 11, so bridge_residual had no value
 in one of ten samples; every other row was met or is listed in
-signoff/pending. The trim bench now runs with reltol 5e-5 in place of
-1e-4, which is what let the whole-converter segment pass its stop (section
-1.6). Its rerun at ss_cold with the ten samples (signoff sim,
-build/work/main/trim_fix2) had not finished when this was written, so the
-change is not yet shown to clear the stop.
+signoff/pending. The trim bench was then run at ss_cold with reltol 5e-5
+in place of 1e-4 (signoff sim, build/work/main/trim_fix2): sample 8
+stopped instead, so the change was taken back. In the nine samples that
+ran, the residual at the kept code is at most 0.069 LSB against the
+0.25 LSB limit. bridge_residual stands in signoff/pending until the trim
+bench survives such a stop; signoff voids a run on any ngspice error, so a
+retry inside the deck does not help.
