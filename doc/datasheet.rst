@@ -336,3 +336,6 @@ signoff/pending with their reasons.
        the block; not yet stopped.
    * - Whole-converter mismatch records (design review R8 and R9)
      - Built as make mismatch, not run to the end.
+   * - Bridge residual over ten mismatch samples at ss_cold
+     - One sample's trim bench stops with "timestep too small"; the other
+       nine read at most 0.069 LSB against 0.25 LSB.

@@ -56,6 +56,7 @@ signoff sim runs of each bench at the corners given.
 | Full scale from the same fit (design review R2) | none | 0.967, 0.970, 0.965 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | all three | extracted array | signoff run of .ci/run, twelve |
 | bridge_residual: kept trim code, nominal | at most 0.25 LSB | 0.080, 0.001, 0.102 LSB | tt, ss_cold, ff_hot | extracted array | signoff sim, trim |
+| bridge_residual: ten mismatch samples (pending) | at most 0.25 LSB | 0.069 LSB in nine; one sample stops | ss_cold | extracted array | signoff run of .ci/run, trim |
 | pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 37.7 nA | ff_hot | extracted array | signoff run of .ci/run, wake |
 | wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | extracted array | signoff run of .ci/run, wake |
 | wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | extracted array | signoff run of .ci/run, wake |
