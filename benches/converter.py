@@ -202,9 +202,10 @@ def simulate(folder):
 
     A run that stops with "timestep too small" is run again with half the
     relative tolerance, then with the trapezoidal method in place of Gear's,
-    then with tighter current and charge tolerances. The stops came at no fixed place, mostly at a
-    comparator decision, and a change of method or tolerance moves the time
-    points off them. A stop in every deck fails the run.
+    then with tighter current and charge tolerances. The stops came at no
+    fixed place, mostly at a comparator decision, and a change of method or
+    tolerance moves the time points off them. A stop in every deck fails
+    the run.
     """
     try:
         return _simulate_once(folder, "segment.sp")
