@@ -1,13 +1,15 @@
-bogbean-sar trim bench: bridge DNL across the MSB-unit boundary for each Cc code
+bogbean-sar trim bench: bridge steps across the MSB-unit boundary at one Cc code
 * ----------------------------------------------------------------------------
 * trim.sp
-* Bridge DNL of every trim code, one mismatch sample
+* Bridge steps at one trim code, one mismatch sample
 * ----------------------------------------------------------------------------
 *
-* Each code runs the same sequence: the sampling switches track VMC for
+* benches/trim_run.py runs this deck once for each trim code, each run its
+* own ngspice process with the sample's seed, so that a timestep stop at one
+* code reruns that code alone. Each run follows the same sequence: the sampling switches track VMC for
 * 500 ns and open, the 1 Cu bit steps up on both sides, then the whole LSB
-* segment and the P dummy step down. The post script turns the two steps
-* into DNL_b and keeps the code with the least |DNL_b|. The top plates carry
+* segment and the P dummy step down. The runner turns the two steps into
+* DNL_b and keeps the code with the least |DNL_b|. The top plates carry
 * the sampling switches and the comparator, held in reset, as in the
 * converter.
 
@@ -38,8 +40,8 @@ vzero zero 0 0
 vcmp  cmpclk_s 0 0
 rcmp  cmpclk_s cmpclk 50
 
-* Trim word, stepped by the loop below
-.param trimcode=0
+* Trim word, set by the runner for each run
+.param trimcode=8
 vt3 t3_s 0 {vdd*floor(trimcode/8)}
 rt3 t3_s trim3 50
 vt2 t2_s 0 {vdd*(floor(trimcode/4)-2*floor(trimcode/8))}
@@ -106,17 +108,13 @@ xtrn ctn3 ctn2 ctn1 ctn0 vln trim3 trim2 trim1 trim0 vdda 0 trim_switch
 .tran 1n 950n uic
 
 .control
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam trimcode = $code
-  reset
-  run
-  let vdiff = v(topp) - v(topn)
-  meas tran vd0 find vdiff at=645n
-  meas tran vd1 find vdiff at=795n
-  meas tran vd2 find vdiff at=945n
-  let step_msb = vd1 - vd0
-  let step_lsb = vd1 - vd2
-  echo "trim_step $code $&step_msb $&step_lsb"
-end
+run
+let vdiff = v(topp) - v(topn)
+meas tran vd0 find vdiff at=645n
+meas tran vd1 find vdiff at=795n
+meas tran vd2 find vdiff at=945n
+let step_msb = vd1 - vd0
+let step_lsb = vd1 - vd2
+echo "bridge_steps $&step_msb $&step_lsb"
 .endc
 .end
