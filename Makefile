@@ -62,11 +62,14 @@ crossings: build
 	    --out build/records/crossings/$$bench || status=1; \
 	done; exit $$status
 
-# Nominal twelve-conversion codes first, for comparison with the samples
+# Nominal twelve-conversion codes first, for comparison with the samples.
+# A twelve-conversion run starts one ngspice process for each of its four
+# segments, so two runs fill eight cores; the memory run is one segment.
 mismatch: build
-	$(SIGNOFF) sim $(CONFIG) twelve --corner ss_cold,ff_hot -j $(CORES) \
+	$(SIGNOFF) sim $(CONFIG) twelve --corner ss_cold,ff_hot -j 2 \
 	  --out build/records/twelve_nominal
-	$(SIGNOFF) sim $(RECORDS) memory twelve -j $(CORES) --out build/records/mismatch
+	$(SIGNOFF) sim $(RECORDS) memory -j $(CORES) --out build/records/memory
+	$(SIGNOFF) sim $(RECORDS) twelve -j 2 --out build/records/twelve_mismatch
 
 clean: rtl-clean layout-clean
 	rm -rf build

@@ -54,7 +54,8 @@ def main():
     with open(DECK) as handle:
         folders = write_decks(handle.read())
     logs = converter.run_all(folders)
-    steps = parse_steps([steps_line(code, log) for code, log in enumerate(logs)])
+    lines = [steps_line(code, log) for code, log in enumerate(logs)]
+    steps = parse_steps(lines)
 
     dnl = {code: bridge_dnl_lsb(*steps[code]) for code in range(CODES)}
     code, residual = choose_code(dnl)
@@ -64,8 +65,7 @@ def main():
     print(f"dnl_code0_lsb = {dnl[0]:.4f}")
     print(f"dnl_code15_lsb = {dnl[CODES - 1]:.4f}")
     print(f"fallback_runs = {converter.fallbacks(logs)}")
-    for each in range(CODES):
-        print(f"dnl_b code {each}: {dnl[each]:.4f}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

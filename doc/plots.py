@@ -71,17 +71,22 @@ def twelve_error(spec, out):
 
 def trim_dnl(spec, out):
     fig, axis = plt.subplots()
-    for folder in sorted(glob.glob(os.path.join(spec, "trim", "ss_cold_sample_*"))):
-        with open(os.path.join(folder, "run.log")) as handle:
+    folders = sorted(glob.glob(os.path.join(spec, "trim", "ss_cold_sample_*")))
+    drawn = 0
+    for folder in folders:
+        with open(os.path.join(folder, "command.log")) as handle:
             steps = parse_steps(handle.read().splitlines())
         if len(steps) != CODES:
+            print(f"plots: {folder} has {len(steps)} of {CODES} trim codes; not drawn")
             continue
         dnl = [bridge_dnl_lsb(*steps[code]) for code in range(CODES)]
         axis.plot(range(CODES), dnl, ".-", alpha=0.7)
+        drawn += 1
     axis.axhspan(-0.25, 0.25, color="green", alpha=0.08)
     axis.set_xlabel("trim code (Cc)")
     axis.set_ylabel("bridge DNL (LSB)")
-    axis.set_title("Bridge DNL by trim code, ss_cold, 10 mismatch samples\n(signoff run, extracted array)")
+    axis.set_title(f"Bridge DNL by trim code, ss_cold, {drawn} of {len(folders)} mismatch samples"
+                   "\n(signoff run, extracted array)")
     axis.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(out)

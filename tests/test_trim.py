@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_trim.py
-# Bridge DNL and the choice of trim code
+# Bridge DNL, the choice of trim code and the trim bench runner
 # ----------------------------------------------------------------------------
 
 import pytest
 
+from benches import converter, trim_run
 from model.trim import TrimError, bridge_dnl_lsb, choose_code, parse_steps
 
 
@@ -56,3 +57,29 @@ def test_parse_steps_rejects_garbled_lines():
         parse_steps(["trim_step 3 0.0615 nan-ish"])
     with pytest.raises(TrimError, match="repeated"):
         parse_steps(["trim_step 3 0.1 0.1", "trim_step 3 0.1 0.1"])
+
+
+# Trim bench runner: one deck a code, one steps line a run
+
+def test_runner_writes_one_deck_for_each_code(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    folders = trim_run.write_decks("title\n.param trimcode=8\nr1 a 0 1k\n")
+    assert len(folders) == 16
+    deck = (tmp_path / "code11" / "segment.sp").read_text().splitlines()
+    assert deck[:3] == ["title, trim code 11", ".include header.spice", ".include cells.spice"]
+    assert ".param trimcode=11" in deck and ".param trimcode=8" not in deck
+
+
+def test_runner_refuses_a_deck_without_the_code_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(converter.RunError):
+        trim_run.write_decks("title\n.param trimcode=0\n")
+
+
+def test_runner_takes_exactly_one_steps_line():
+    line = trim_run.steps_line(5, "noise\nbridge_steps 0.0606 0.0605\nend")
+    assert parse_steps([line]) == {5: (0.0606, 0.0605)}
+    with pytest.raises(converter.RunError):
+        trim_run.steps_line(5, "no result here")
