@@ -96,6 +96,20 @@ decks stop. In the clean-clone signoff run of .ci/run, the twelve-conversion
 bench at ss_cold and at ff_hot each reran one segment that way
 (fallback_runs = 1) and converted within 0.48 LSB of the fit.
 
+The trim bench first ran all sixteen trim codes in one ngspice run, which
+signoff voids on any ngspice error. In the clean-clone CI run, mismatch
+sample 2 at ss_cold stopped with "timestep too small" at the 800 ns control
+edge of trim code 11, so bridge_residual had no value in that sample; half
+the relative tolerance moved the stop to sample 8. The bench is now a
+command (benches/trim_run.py) that runs the deck once for each code, each
+its own ngspice process with the sample's header and so the same mismatch,
+and reruns a stopped code alone through the fallbacks above. At ss_cold
+with ten samples (signoff sim, build/work/trim10) sample 2 reran three
+codes with reltol 5e-5 and every sample was measured: the kept code was 8
+in all ten and the residual 0.0043 to 0.0686 LSB against 0.25 LSB. The
+sixteen runs go in parallel, so the ten samples took 12.8 minutes of wall
+time and 89 CPU minutes.
+
 2. Capacitor array and trim
 ===========================
 
@@ -381,9 +395,45 @@ at 1.08 and 1.32 V, and ff with slow passives at 1.08 and 1.32 V.
      - 2.8
      - 5.0
      - 1.7
+   * - trim: kept trim code
+     - 8
+     - 7
+     - 7
+     - 7
+     - 8
+     - 8
+   * - trim: bridge residual at the kept code, LSB (row limit 0.25)
+     - 0.002
+     - 0.101
+     - 0.100
+     - 0.102
+     - 0.002
+     - 0.002
+   * - wake: power-down current, nA (row limit 100)
+     - 0.68
+     - 33.0
+     - 0.68
+     - 0.98
+     - 33.0
+     - 37.7
+   * - wake: release to first SAMPLE rise, us (row limit 2)
+     - 0.794
+     - 0.794
+     - 0.794
+     - 0.794
+     - 0.794
+     - 0.794
+   * - wake: first code against the settled code, LSB (row limit 1)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 Every block works at every crossing: the comparator decides correctly in
-all eight comparisons, the switches settle and the reset returns VL. Three
+all eight comparisons, the switches settle, the reset returns VL, the trim
+holds the bridge within 0.11 LSB and the converter wakes and converts. Three
 figures miss a first-cut target of the architecture, none of them a row.
 The bootstrap switch puts 1.40 V on a device at ss with fast passives and
 1.32 V, and 1.38 V at ff with slow passives and 1.32 V, above the 1.32 V of
@@ -393,10 +443,17 @@ against a 150 fJ target; the power row is held at tt, where it spends far
 less. The hold feedthrough at ff exceeds the 0.1 LSB target, which the
 architecture sets at ss, as it did at ff_hot before.
 
-The trim bench (the array with lsb_reset and trim_switch) and the wake
-bench of the whole converter were started at the same crossings and
-stopped unfinished, because they did not fit beside the CI run on the same
-cores. They are not in the table and stand in signoff/pending.
+The trim bench (the array with lsb_reset, trim_switch, the sampling
+switches and the comparator) and the wake bench of the whole converter ran
+at the same crossings after the trim bench became one run a code (section
+1.6), in build/records/crossings (make crossings with those two benches,
+20.3 minutes of wall time). The kept trim code follows the MIM corner, not
+the transistors: with the fast passives it is 7 and the residual about
+0.10 LSB, with the slow ones 8 and about 0.002 LSB, because Ca and the
+units move together while the wiring capacitance on VL does not. The
+power-down current follows the transistors: at most 37.7 nA with ff at
+70 C and 1.32 V, and under 1 nA at ss and 0 C. The converter wakes in
+0.794 us and its first code equals the settled code at every crossing.
 
 5. Mismatch records
 ===================
