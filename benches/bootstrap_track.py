@@ -7,7 +7,9 @@
 Reads the data files that the deck writes into its run folder
 (SIGNOFF_DIR) and prints track_err_lsb, ron_ohm, feedthrough_lsb,
 power_uw, vout_cap_ff, hold_droop_lsb, the VDDA current of one switch in
-hold (hold_current_na, the power-down state), and the largest gate-source,
+hold (hold_current_na, the power-down state), the charge that VMC sources
+and takes back in one conversion of the main pair (vmc_sourced_fc,
+vmc_returned_fc), and the largest gate-source,
 gate-drain and drain-source voltage of any device of the main and stress
 pairs (max_vgs_v, max_vgd_v, max_vds_v). max_full_scale_v is the largest of
 the three while both pins and both held plates stay within 0 to 1 V. The
@@ -131,6 +133,17 @@ def power():
     return charge * level / PERIOD
 
 
+def vmc_charge():
+    """Charge that VMC sources and takes back in one conversion of the main pair."""
+    time, values = load("vmc.txt")
+    start = TRACK_START + PERIOD * POWER_CONVERSION - 100e-9
+    inside = (time >= start) & (time <= start + PERIOD)
+    current = values[inside, 0]
+    sourced = integral(time[inside], np.maximum(-current, 0.0))
+    returned = integral(time[inside], np.maximum(current, 0.0))
+    return sourced, returned
+
+
 def hold_current():
     """VDDA current of one switch of the main pair, late in a hold phase."""
     time, values = load("supply.txt")
@@ -242,6 +255,9 @@ def main():
     print(f"vout_cap_ff = {load_capacitance() * 1e15:.3f}")
     print(f"hold_droop_lsb = {droop:.4f}")
     print(f"hold_current_na = {hold_current() * 1e9:.3f}")
+    sourced, returned = vmc_charge()
+    print(f"vmc_sourced_fc = {sourced * 1e15:.3f}")
+    print(f"vmc_returned_fc = {returned * 1e15:.3f}")
     worst, full_scale = device_voltages()
     for figure, (voltage, device, instant) in worst.items():
         print(f"max_{figure}_v = {voltage:.4f}")

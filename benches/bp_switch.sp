@@ -65,8 +65,9 @@ rsample sample_s sample 50
 
 vin  in_s 0 {vmc}
 rin  in_s in  1k
-rinx in_s inx 1k
-xsample in inx top sample top_dd 0 bootstrap_switch
+vtop_mc top_mc_s 0 {vmc}
+rtop_mc top_mc_s top_mc 50
+xsample in top sample top_mc top_dd 0 bootstrap_switch
 xpar_top top 0 cparasitic c=10f
 
 * ---- Bit 8 with its 8 Cu ----------------------------------------------------
