@@ -23,8 +23,9 @@ Ca of 1.18 Cu. A 4-bit trim array Cc on the LSB-segment node VL makes the
 LSB segment weigh exactly one MSB unit, Cc = 15 Ca - 16 Cu, with every
 parasitic on VL counted in Cc. The bottom plates switch around VMC, so the
 first comparison needs no switch, and the tenth comparison uses a one-sided
-1-LSB step of the higher side's dummy. Each side has a bootstrapped sampling
-switch on its top plate. The comparator is a dynamic integrating
+1-LSB step of the higher side's dummy. Each side samples on its top plate
+through a bootstrapped T-switch whose middle node is held at VMC while the
+converter holds, so that the off switch does not leak onto the held plate. The comparator is a dynamic integrating
 preamplifier followed by a latch and an SR latch. The conversion control is
 synthesisable SystemVerilog.
 
@@ -82,10 +83,11 @@ two supplies must carry the same voltage within 50 mV. At VDDA = 1.32 V and
 VDDD = 1.08 V a logic high would leave the first PMOS of every such gate
 0.24 V from off, and the power-down current would exceed its limit.
 
-Each input pin must stay within -0.05 V to VDDA. Below about -0.1 V an off
-sampling switch or its dummy conducts at ff_hot and disturbs both held top
-plates. A differential input beyond full scale, within that pin range,
-converts to code 1023 or 0 with no fold-back.
+Each input pin must stay within -0.05 V to VDDA. A differential input
+beyond full scale, within that pin range, converts to code 1023 or 0 with
+no fold-back. In hold and in power-down the input device of each sampling
+switch sits between its pin and VMC: with the pins at 0 and 1.0 V the pair
+draws about 10.8 nA from VMC at ff_hot (bootstrap_hold bench, schematic).
 
 3. Operation
 ============
@@ -141,8 +143,10 @@ offset is not trimmed.
 PD high resets the logic at once. SAMPLE and the comparator clock go low,
 every bottom plate, dummy and VL node returns to VMC, the bootstrap
 capacitors stay charged and the comparator stays in reset. No block draws
-static current, so the power-down current is leakage. The top plates are
-held only by the off sampling switches and follow the input slowly. On
+static current, so the power-down current is leakage. The power-down
+figure below is taken with the pins near VMC; pins at the ends of the range
+add the VMC current of section 2. The top plates are held only by the off
+sampling switches and follow the input slowly. On
 release a two-flop synchroniser passes PD to the sequencer on rising CLK
 edges, and the next falling edge opens the first sampling phase, 1.5 to 2.5
 periods after the release.

@@ -244,22 +244,60 @@ schematics carry their junctions.
 3.5 Hold leakage at ff_hot
 --------------------------
 
-The sampling switch (3/0.13 um) leaks about 1 nA/um at 70 C. With the held
-top plates at opposite rails the held difference drifts by up to 3.8 LSB
-over a 4.2 us hold in the switch bench at ff_hot. In the converter the top
-plates move to VMC within the first comparisons, where the cross-coupled
-dummy cancels the leakage, and the twelve-conversion bench at ff_hot stays
-within 0.72 LSB of the fit. That cancellation holds only as well as the
-switch and the dummy match. The bootstrap_hold bench holds the top plates
-near VMC with the pins at 0 and 1.0 V for the 4.2 us of a conversion: at
-ff_hot the nominal droop is 0.12 LSB, and five mismatch samples read up to
-1.72 LSB. Before the plates reach VMC they sit near the rails for the first
-comparisons, which adds more (1.36 LSB nominal with 400 ns at the rails in a
-scratch bench). A T-switch whose middle node follows the higher pin in hold
-removed the droop in all five samples, but put up to 1.49 V on its
-middle-node devices and pulled the gate to -0.16 V at ff_hot, and was not
-adopted. The twelve-conversion record with mismatch (section 5) measures
-what reaches the codes.
+The first sampling switch (3/0.13 um) leaked about 1 nA/um at 70 C. With
+the held top plates at opposite rails the held difference drifted by up to
+3.8 LSB over a 4.2 us hold in the switch bench at ff_hot. In the converter
+the top plates move to VMC within the first comparisons, where the
+cross-coupled dummy cancelled the leakage only as well as the switch and the
+dummy matched: the bootstrap_hold bench, with the top plates near VMC and
+the pins at 0 and 1.0 V, read 0.12 LSB nominal and up to 1.72 LSB in five
+mismatch samples at ff_hot.
+
+A first T-switch, whose middle node followed the higher pin in hold,
+removed the droop but put up to 1.49 V on its middle-node devices and
+pulled the gate to -0.16 V at ff_hot, and was not adopted. The second,
+adopted, clamps the middle node to VMC (design review, finding R9 and
+section 5). Two NMOS in series, 12 and 4 um (1/12 + 1/4 = 1/3, the Ron of
+the old 3 um device), share the bootstrapped gate; the smaller sits on the
+plate, where its junction, charge injection and early leak count. The boost
+capacitor grew from 220 to 410 fF, the anchor from 150 to 290 fF, the
+compensation capacitor from 20 to 38 fF and the gate pull-down from 0.6 to
+1.2 um, for about 1.7 times the gate charge. The failures met on the way,
+each with its fix:
+
+- A clamp driven by ground_enable alone would close while the gate is still
+  at the sampled level and turn the output device on for VIN above VMC.
+  The clamp closes on a detector of cb tripping near 0.4 V, and a second
+  device on sample_b opens it before the gate rises.
+- A detector on ground_middle tripped with the gate still at 0.79 V, a
+  cascode drop above it. It watches cb.
+- With a bare middle node the turn-off charge dropped it by 0.3 V, the
+  output device conducted again and the plate lost 12 mV in place of 5
+  (ff_hot). 200 fF of MIM on the middle node keeps the step at 40 to 75 mV.
+- A single 0.5 um detector pull-down leaked 0.77 nA in hold; a stacked pair
+  of 0.15 um devices replaces it. Its middle node coupled to -0.03 V and
+  put 1.35 V on the upper device; minimum devices and a 1 fF load hold it.
+- A mirrored T dummy doubled the early droop (1.84 LSB) and the VMC current
+  (12.4 nA) and put 7.0 fF on VOUT. The T has no dummy: the held middle
+  node blocks the pin's steps.
+- A wider island ground path and a slower clamp enable gained no tracking
+  and raised power and stress; both were taken back. The gate pull-down at
+  0.6 um leaked less but raised the tt gate-source voltage to 1.266 V; it
+  stays at 1.2 um.
+
+The bootstrap_hold bench at ff_hot now reads at most 0.0011 LSB of held
+droop in the same five samples. Until the first DAC step, 417 ns after
+sampling, the plates stand at the pin levels and a plate near 0 V still
+leaks through the output device: 0.71 LSB nominal and 0.65 to 1.06 LSB in
+the five samples with the pins at 0 and 1.0 V (1.17 to 1.41 LSB with the
+first switch), 0.17 LSB at 0.05 and 0.95 V. The bootstrap bench reads
+0.033, 0.016 and 0.033 LSB of tracking error (tt, ss_cold, ff_hot; 0.012,
+0.018 and 0.011 before), Ron 352, 516 and 297 Ohm, feedthrough 0.006,
+0.0006 and 0.20 LSB (0.375 at ff_hot before), and the same largest device
+voltages within 0.1 mV. The pair draws 0.061 uW at tt (0.039 before) and
+about 10.8 nA from VMC in hold at ff_hot with the pins at 0 and 1.0 V. These
+block figures are signoff sim runs on the schematic (build/work/hold in the
+work tree of the change: base_* before, final_* after).
 
 3.6 Bottom-plate switches
 -------------------------

@@ -153,13 +153,23 @@ extracted, unless the row says otherwise.
        leaks about 1 nA at ff_hot, and the two cancel only as well as they
        match, which can move a held code over the 4.2 us of conversion.
      - Serious
-     - Open. The bootstrap_hold bench shows up to 1.7 LSB of droop in five
-       mismatch samples at ff_hot with the top plates near VMC and the pins
-       at 0 and 1.0 V. A T-switch with its middle node at the higher pin
-       removed the droop but put up to 1.49 V on its middle-node devices,
-       and was not adopted.
-     - The twelve-conversion record at ff_hot with five mismatch samples
-       (design notes, section 5), and the bootstrap_hold bench.
+     - The sampling switch is now a T: two NMOS in series (12 and 4 um)
+       share the bootstrapped gate, and in hold their middle node is
+       clamped to VMC, so the output device has the held plate, near VMC,
+       on one side and VMC on the other, and its leak no longer depends on
+       the pin. The held middle node also blocks the feedthrough, so the
+       cross-coupled dummy is gone. At ff_hot the bootstrap_hold bench
+       reads at most 0.0011 LSB of held droop in five mismatch samples
+       (0.24 to 1.72 LSB before). Until the first DAC step the plates stand
+       at the pin levels and a plate near 0 V still leaks: with the pins
+       at 0 and 1.0 V, 0.71 LSB nominal and 0.65 to 1.06 LSB in five
+       samples over the 417 ns of the first comparison (1.17 to 1.41
+       before); at 0.05 and 0.95 V, 0.17 LSB nominal. Partly open. A first
+       T-switch, with its middle node at the higher pin, put up to 1.49 V
+       on its middle-node devices and was not adopted.
+     - The bootstrap_hold bench (hold_leak_lsb and early_droop_lsb) at
+       ff_hot with five mismatch samples; the twelve-conversion records
+       with five mismatch samples (design notes, section 5).
    * - R10
      - At VDDA = 1.32 V and VDDD = 1.08 V a logic high leaves every
        VDDA-supplied first PMOS 0.24 V from off, and the power-down current
@@ -232,3 +242,65 @@ extracted, unless the row says otherwise.
        to 0 or 1023, and that DOUT is read on DRDY's falling edge.
      - The twelve-conversion bench converts +-1.2 V about VMC and prints the
        codes and over_range_misses at every corner (CI).
+
+5. Review of the T-switch
+=========================
+
+The T-switch of finding R9 changes the sampling switch's ports (VMC in
+place of the other side's input) and removes its dummy, so it was reviewed
+as a change of the architecture: by reading the new netlist and every deck
+that instantiates it, and by the bootstrap, bootstrap_hold, bp_switch,
+lsb_reset and timing benches on the schematic at tt, ss_cold and ff_hot
+(runs in a separate work tree, build/work/hold). The table below gives each
+finding with its failing case, its severity, the fix, and the test or run
+that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The bp_switch bench fed the sampling switch's new VMC port from the
+       bit's own VMC source, whose current the bench reads for the return
+       charge into VREFN.
+     - Serious
+     - The sampling switch in that bench has its own VMC source through
+       50 Ohm.
+     - The bp_switch bench and its row bp_return_charge (CI).
+   * - T2
+     - A middle-node clamp driven by ground_enable alone closes while the
+       gate is still at the sampled level, so with VIN above VMC it turns
+       the output device on from a middle node at VMC.
+     - Serious
+     - The clamp closes only once the boost capacitor's bottom plate, and
+       with it the gate, has fallen under about 0.4 V (a detector on cb),
+       and opens on sample_b before the gate rises at turn-on.
+     - The bootstrap bench's tracking error and the waveforms at ff_hot
+       near both edges (build/work/hold/final_track_ff).
+   * - T3
+     - In hold and in power-down the input device sits between its pin and
+       VMC. With the pins at 0 and 1.0 V the pair draws about 10.8 nA from
+       VMC at ff_hot; the wake bench's pins sit near VMC and do not show
+       it.
+     - Minor
+     - None: with the 37.7 nA of the wake bench it stays under the 50 nA
+       design target and the 100 nA limit. The datasheet states it.
+     - The bootstrap_hold bench prints hold_vmc_current_na.
+   * - T4
+     - Until the first DAC step the top plates stand at the pin levels, and
+       a plate near 0 V leaks through the output device (finding R9).
+     - Minor
+     - Open; the output device is the smaller of the two for this reason.
+     - The bootstrap_hold bench prints early_droop_lsb.
+   * - T5
+     - The tracking error at tt and ff_hot rose from 0.012 to 0.033 LSB,
+       almost all of it in the first conversion of the bench's record; the
+       cause was not found.
+     - Minor
+     - None yet; the error is a seventh of the 0.25 LSB target.
+     - The bootstrap bench at every corner.
