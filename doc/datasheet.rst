@@ -157,11 +157,10 @@ periods after the release.
 The table below gives each figure of the specification with its limit,
 the figure measured and the run that made it. Every transistor figure
 comes from the schematic switches, comparator and kit cells with the
-drawn array extracted (capacitance only). The sine and twelve-conversion
-figures come from the signoff run of .ci/run on a clean clone, with the
-sine record then in eight segments of eight conversions (it now runs as
-sixteen of four); the others come from signoff sim runs of the benches at
-the corner given. Rows whose bench is not built yet are listed in section
+drawn array extracted (capacitance only). The figures named "signoff run
+of .ci/run" come from the clean-clone run of .ci/run with the T-switch
+(design notes, section 6); the array's own row comes from the signoff run
+of its configuration in the same CI run. Rows whose bench is not built yet are listed in section
 6.
 
 .. list-table::
@@ -175,22 +174,22 @@ the corner given. Rows whose bench is not built yet are listed in section
      - Run (extracted array)
    * - SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
      - at least 54 dB
-     - 61.30 dB
+     - 60.25 dB
      - tt
      - signoff run of .ci/run, sine
-   * - Analog power at 200 kS/s (VDDA 0.304, VREFP 0.170, VREFN 0, VMC 0.0004 uW)
+   * - Analog power at 200 kS/s (VDDA 0.325, VREFP 0.171, VREFN 0, VMC 0.004 uW)
      - at most 3 uW
-     - 0.475 uW
+     - 0.500 uW
      - tt
      - signoff run of .ci/run, sine
    * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
      - at most 2 LSB
-     - 0.42 / 0.48 / 0.47 LSB
+     - 0.30 / 0.43 / 0.52 LSB
      - tt / ss_cold / ff_hot
      - signoff run of .ci/run, twelve
    * - Full scale from the same fit
      - none
-     - 0.967 / 0.970 / 0.965 V
+     - 0.969 / 0.971 / 0.967 V
      - tt / ss_cold / ff_hot
      - signoff run of .ci/run, twelve
    * - +1.2 V and -1.2 V about VMC, codes
@@ -202,15 +201,15 @@ the corner given. Rows whose bench is not built yet are listed in section
      - at most 0.25 LSB (own row)
      - 0.08 / 0.002 / 0.18 LSB
      - tt / ss_cold / ff_hot
-     - signoff run of signoff/cdac_array.toml
-   * - Bridge residual at the kept trim code, nominal
+     - signoff run of signoff/cdac_array.toml in .ci/run
+   * - Bridge residual at the kept trim code, ten mismatch samples
      - at most 0.25 LSB
-     - 0.080 / 0.001 / 0.102 LSB
-     - tt / ss_cold / ff_hot
-     - signoff sim, trim
+     - 0.071 LSB (0.019 to 0.071; code 8 in all)
+     - ss_cold
+     - signoff run of .ci/run, trim
    * - Power-down current, VDDA, VREFP, VREFN and VMC
      - at most 100 nA
-     - 37.7 nA (tt 1.7, ss_cold 0.7)
+     - 37.7 nA (tt 2.4, ss_cold 0.7)
      - ff_hot
      - signoff run of .ci/run, wake
    * - Release of PD to the first SAMPLE rise
@@ -225,21 +224,21 @@ the corner given. Rows whose bench is not built yet are listed in section
      - signoff run of .ci/run, wake
    * - Charge into VREFN on a bit's return to VMC
      - at most 0.03 fC (own row)
-     - 0.006 / 0.001 / 0.008 fC
+     - 0.006 / 0.001 / 0.009 fC
      - tt / ss_cold / ff_hot
-     - signoff sim, bp_switch
+     - signoff run of .ci/run, bp_switch
    * - VL from VMC at the end of sampling
      - at most 0.05 LSB (own row)
      - under 0.0001 LSB
      - all three
-     - signoff sim, lsb_reset
+     - signoff run of .ci/run, lsb_reset
    * - Comparator input-referred noise (.noise estimate, stretch row)
      - at most 0.5 mV
      - 0.22 / 0.19 / 0.26 mV
      - tt / ss_cold / ff_hot
-     - signoff sim, comp_noise
+     - signoff run of .ci/run, comp_noise
 
-The full scale that the extracted array reaches, 0.965 to 0.970 V, agrees
+The full scale that the extracted array reaches, 0.967 to 0.971 V, agrees
 with the estimate of the plan's design review (finding R2), 1.0 V x 16 Cu /
 (15 Cu + 15/16 Ca + Cpt) = 0.965 V with the extracted top-plate wiring of 23
 to 30 fF and about 8 fF of switch and comparator as Cpt.
@@ -255,8 +254,9 @@ supply that the row uses, the charge that each reference draws, sources and
 takes back in a conversion, integrated on the solver's own time points.
 VMC sources charge while the bottom plates return to it and takes charge
 back while they leave it, so its net figure alone understates how hard it
-is worked. The table below gives the charge of one conversion at tt from
-the same sine record (signoff run of .ci/run, extracted array).
+is worked; it also charges the middle nodes of the two sampling switches at
+each sampling phase. The table below gives the charge of one conversion at
+tt from the same sine record (signoff run of .ci/run, extracted array).
 
 .. list-table::
    :header-rows: 1
@@ -267,17 +267,17 @@ the same sine record (signoff run of .ci/run, extracted array).
      - Sourced
      - Taken back
    * - VREFP
-     - 850.8 fC
-     - 863.3 fC
+     - 852.6 fC
+     - 865.1 fC
      - 12.5 fC
    * - VREFN
-     - -854.3 fC
-     - 21.3 fC
-     - 875.7 fC
+     - -856.1 fC
+     - 21.2 fC
+     - 877.4 fC
    * - VMC
-     - 3.8 fC
-     - 349.8 fC
-     - 346.0 fC
+     - 37.6 fC
+     - 437.1 fC
+     - 399.5 fC
 
 5. Plots
 ========
@@ -285,8 +285,8 @@ the same sine record (signoff run of .ci/run, extracted array).
 Figure 1 is the spectrum of the 64-conversion sine record at tt, figure 2
 the error of the twelve conversions after the offset and gain fit at each
 corner, and figure 3 the bridge DNL by trim code at ss_cold. doc/plots.py
-makes them from the run folder of a signoff run; figures 1 and 2 come from
-the clean-clone run of .ci/run on the extracted array. Figure 4 is the drawn
+makes them from the run folder of a signoff run; figures 1 to 3 come from
+the clean-clone run of .ci/run with the T-switch, on the extracted array. Figure 4 is the drawn
 array, made from its GDS by layout/cdac_array_png.py.
 
 .. figure:: sine_spectrum.png
@@ -302,8 +302,7 @@ array, made from its GDS by layout/cdac_array_png.py.
 .. figure:: trim_dnl.png
 
    Figure 3. Bridge DNL by trim code, ss_cold, 10 mismatch samples (signoff
-   run of the earlier schematic array; not yet redrawn on the extracted
-   array, whose run lost one sample).
+   run, extracted array).
 
 .. figure:: cdac_array_layout.png
 
@@ -333,13 +332,11 @@ signoff/pending with their reasons.
      - Not built yet; the circuit fault (bp_return_charge) and the layout
        fault (LVS of the array) are caught.
    * - Device voltages of the bootstrap switch (design review R14)
-     - 1.371 V at ff_hot with a pin at -0.05 V and 1.40 V at the ss crossing
-       with fast passives and 1.32 V, above 1.32 V.
+     - 1.371 V at ff_hot with a pin at -0.05 V, and 1.39 V and 1.37 V at the
+       crossings at 1.32 V, above 1.32 V.
    * - Hold leakage of the sampling switch (design review R9)
-     - Up to 1.72 LSB of held droop in five mismatch samples at ff_hot on
-       the block; not yet stopped.
+     - Stopped in hold by the T-switch (at most 0.0011 LSB in five mismatch
+       samples at ff_hot); before the first DAC step a plate near 0 V still
+       leaks 0.65 to 1.06 LSB at ff_hot with the pins at 0 and 1.0 V.
    * - Whole-converter mismatch records (design review R8 and R9)
-     - Built as make mismatch, not run to the end.
-   * - Bridge residual over ten mismatch samples at ss_cold
-     - One sample's trim bench stops with "timestep too small"; the other
-       nine read at most 0.069 LSB against 0.25 LSB.
+     - Partly run: the samples that ran are in the design notes.

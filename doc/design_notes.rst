@@ -92,7 +92,8 @@ chgtol 1e-16, and the trapezoidal method with those tolerances, ran past
 both places until they were stopped at 10.8 and 13.3 us to free the cores. A stopped
 segment now reruns with reltol 5e-5, then with the trapezoidal method, then
 with the tighter current and charge tolerances, and fails only if all four
-decks stop. In the clean-clone signoff run of .ci/run, the twelve-conversion
+decks stop. In the clean-clone signoff run of .ci/run with the first
+sampling switch, the twelve-conversion
 bench at ss_cold and at ff_hot each reran one segment that way
 (fallback_runs = 1) and converted within 0.48 LSB of the fit.
 
@@ -104,7 +105,8 @@ the relative tolerance moved the stop to sample 8. The bench is now a
 command (benches/trim_run.py) that runs the deck once for each code, each
 its own ngspice process with the sample's header and so the same mismatch,
 and reruns a stopped code alone through the fallbacks above. At ss_cold
-with ten samples (signoff sim, build/work/trim10) sample 2 reran three
+with ten samples and the first sampling switch (signoff sim,
+build/work/trim10) sample 2 reran three
 codes with reltol 5e-5 and every sample was measured: the kept code was 8
 in all ten and the residual 0.0043 to 0.0686 LSB against 0.25 LSB. The
 sixteen runs go in parallel, so the ten samples took 12.8 minutes of wall
@@ -342,7 +344,8 @@ ff, 1.08 V, 70 C, fast passives), and passives against transistors (ss at
 1.32 V). The corners live in records/bogbean_sar_records.toml, which CI
 does not run. The table below gives the figures of signoff sim runs of that
 configuration (build/records/crossings), on the schematic cells with the
-array extracted. The columns are ss_cold, ff_hot_low, ss with fast passives
+array extracted, all made with the first sampling switch, before the
+T-switch of section 3.5. The columns are ss_cold, ff_hot_low, ss with fast passives
 at 1.08 and 1.32 V, and ff with slow passives at 1.08 and 1.32 V.
 
 .. list-table::
@@ -493,48 +496,195 @@ power-down current follows the transistors: at most 37.7 nA with ff at
 70 C and 1.32 V, and under 1 nA at ss and 0 C. The converter wakes in
 0.794 us and its first code equals the settled code at every crossing.
 
+With the T-switch of section 3.5 the bootstrap bench was run again at the
+same crossings (build/records/crossings_tswitch). The table below gives its
+figures; the other benches at the crossings have the first switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ss fast 1.08
+     - ss fast 1.32
+     - ff slow 1.08
+     - ff slow 1.32
+   * - T-switch: tracking error, LSB
+     - 0.016
+     - 0.047
+     - 0.022
+     - 0.053
+     - 0.032
+     - 0.021
+   * - T-switch: Ron, Ohm
+     - 516
+     - 440
+     - 558
+     - 303
+     - 417
+     - 286
+   * - T-switch: largest device voltage, V
+     - 1.15
+     - 1.13
+     - 1.15
+     - **1.39**
+     - 1.13
+     - **1.37**
+   * - T-switch: hold feedthrough, LSB
+     - 0.001
+     - 0.19
+     - 0.001
+     - 0.001
+     - 0.15
+     - 0.16
+
+The T-switch tracks within 0.053 LSB and its Ron stays under 560 Ohm at
+every crossing. At the two crossings at 1.32 V it still puts 1.39 and
+1.37 V on a device, as the first switch did (1.40 and 1.38 V).
+
 5. Mismatch records
 ===================
 
 Two whole-converter records with fixed-seed MOS and MIM mismatch samples
 are built as make mismatch, from records/bogbean_sar_records.toml: the
 memory bench at ss_cold (design review R8), which converts full-scale and
-mid-scale inputs alternately with repeats and prints the largest code
-difference of an input converted after another against the same input
-converted after itself, and the twelve-conversion bench at ss_cold and
-ff_hot (R9), whose codes are compared with the nominal run. Both were
-started with five samples and stopped unfinished, because their 55
-whole-converter runs, at about 91 CPU seconds a conversion on the extracted
-array, did not fit beside the CI run on the same cores. No figure of them
-is recorded here, and both stand in signoff/pending.
+mid-scale inputs with repeats and prints the largest code difference of an
+input converted after another against the same input converted after
+itself, and the twelve-conversion bench at ss_cold and ff_hot (R9), whose
+codes are compared with the nominal run. Each ran on the cores beside the
+clean-clone CI run of section 6, and a run that passed the 60-minute limit
+of its bench under that load was lost. The records below say which samples
+ran and which did not.
 
-What was run on the blocks instead: the lsb_reset bench at ss_cold with
-the reset NMOS at half width (a device about 2.5 sigma slow doubles the
-time constant) gives a VL time constant of 71 ns, so the 833 ns of
-sampling is eleven time constants and VL ends within 0.001 mV of VMC. The
-bootstrap_hold bench at ff_hot with five mismatch samples reads up to
-1.72 LSB of held droop with the pins at 0 and 1.0 V (section 3.5), so the
-R9 record is expected to move codes near full scale by more than 1 LSB in
-some samples; the switch's leak is not stopped yet.
+A sample's codes differ from the nominal codes by a shift common to all
+twelve inputs, the comparator's offset in that sample, which is not trimmed.
+The tables give, for each sample, that shift (the median difference) and
+the largest difference of any code from the nominal code plus the shift.
+R9 asks whether a sample moves a code by more than 1 LSB; the second
+figure is that move with the offset taken out.
 
-The nominal twelve-conversion run at ss_cold and ff_hot
-(build/records/twelve_nominal) read at ff_hot the codes 34 121 208 294 381
-468 555 642 729 815 902 989, within 0.47 LSB of the fit.
+With the first sampling switch (build/records/twelve_mismatch_first_switch
+and memory_first_switch) the nominal ss_cold codes were 36 123 209 296 382
+468 555 641 727 814 900 987 (build/records/twelve_nominal). The table below
+gives the four ss_cold samples that ran; the fifth was stopped in a
+fallback rerun when the switch was changed, and the ff_hot samples were not
+run on that switch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - ss_cold sample
+     - Shift, LSB
+     - Largest move beyond the shift, LSB
+     - Error after fit, LSB
+   * - 1
+     - -1.5
+     - 0.5
+     - 0.42
+   * - 2
+     - 5
+     - 1
+     - 0.47
+   * - 3
+     - 3.5
+     - 0.5
+     - 0.42
+   * - 4
+     - 5
+     - 1
+     - 0.58
+
+The memory bench with the first switch, then one segment of eleven
+conversions, read memory_lsb = 0 in samples 2, 3 and 4; samples 1 and 5
+passed the 60-minute limit. The bench now runs three segments of three
+conversions after a lead-in, side by side.
+
+With the T-switch the nominal codes come from the clean-clone CI run
+(twelve bench): at ss_cold 37 123 210 296 382 468 555 641 727 813 900 986,
+at ff_hot 35 121 208 295 382 468 555 641 728 815 902 988. The table below
+gives the samples that ran (build/records/twelve_mismatch for ss_cold, and
+build/records/twelve_mismatch_ff_hot). The ss_cold samples 3 to 5 were
+stopped unrun to give the cores to ff_hot, where the hold leak binds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Sample
+     - Shift, LSB
+     - Largest move beyond the shift, LSB
+     - Error after fit, LSB
+   * - ss_cold 1
+     - 4
+     - 1
+     - 0.61
+   * - ss_cold 2
+     - 2
+     - 1
+     - 0.53
+   * - ff_hot 1
+     - 3.5
+     - 1.5
+     - 0.79
+   * - ff_hot 2
+     - 2
+     - 1
+     - 0.48
+   * - ff_hot 3
+     - 0.5
+     - 0.5
+     - 0.63
+   * - ff_hot 4
+     - 1
+     - 1
+     - 0.55
+   * - ff_hot 5
+     - 4
+     - 1
+     - 0.48
+
+A move of 1 LSB beyond the shift is what rounding alone gives, since both
+codes are rounded. The one larger move, 1.5 LSB in ff_hot sample 1, is at
+the fifth input (-0.25 V), near mid-scale where the pins are far from the
+rails and the hold leak is least; at the ends of the range that sample's
+codes sit within 0.5 LSB of the shift. It is read as the capacitor and
+comparator mismatch of that sample, not as hold leakage. The worst error
+after the offset and gain fit, 0.79 LSB, is within the 2 LSB of the row
+twelve_mismatch. No code at the ends of the range moved by more than
+1 LSB in any sample that ran with the T-switch.
+
+The memory bench with the T-switch read memory_lsb = 0 in samples 3, 4
+and 5 (build/records/memory); samples 1 and 2 each reran a segment after a
+timestep stop and passed the 60-minute limit under the load of the CI run.
+The LSB-node reset leaves no memory of the previous code in any sample that
+ran.
 
 6. Continuous integration
 =========================
 
-The run of .ci/run on a clean clone with an empty HOME took 60.3 minutes of
-wall time and 433 CPU minutes on 8 cores, with other runs of these records
-on the same cores for part of it. signoff/cdac_array.toml ended SIGNOFF
-PASS. signoff/bogbean_sar.toml ended SIGNOFF FAIL on one row: in the trim
-bench at ss_cold, mismatch sample 2 stopped with "timestep too small" at
-the 800 ns control edge of trim code 11, so bridge_residual had no value
-in one of ten samples; every other row was met or is listed in
-signoff/pending. The trim bench was then run at ss_cold with reltol 5e-5
-in place of 1e-4 (signoff sim, build/work/main/trim_fix2): sample 8
-stopped instead, so the change was taken back. In the nine samples that
-ran, the residual at the kept code is at most 0.069 LSB against the
-0.25 LSB limit. bridge_residual stands in signoff/pending until the trim
-bench survives such a stop; signoff voids a run on any ngspice error, so a
-retry inside the deck does not help.
+The run of .ci/run on a clean clone with an empty HOME, with the T-switch
+and the trim bench as one run a code, took 89.2 minutes of wall time and
+503 CPU minutes on 8 cores. Other runs shared the cores for most of it: the
+whole-converter mismatch records of the first switch at normal priority
+for its first 40 minutes, and those of the T-switch at the lowest priority
+after that. signoff/cdac_array.toml ended SIGNOFF PASS, with its planted
+layout fault caught by LVS. signoff/bogbean_sar.toml ended SIGNOFF OPEN:
+every row that failed is listed in signoff/pending (the model and flow
+rows), and the planted circuit fault was caught. The figures of that run
+are in the README and the datasheet. The sine record (sixteen segments of
+four conversions) and the twelve-conversion bench at ff_hot each reran
+one segment after a timestep stop (fallback_runs = 1); the trim bench
+needed none.
+
+The converter's figures moved with the T-switch against the previous
+clean-clone run with the first switch: SNDR at tt 61.30 to 60.25 dB (the
+residual of a sine fit to the 64 codes is 0.32 LSB rms, with no conversion
+beyond 0.53 LSB), analog power 0.475 to 0.500 uW (VDDA 0.304 to 0.325 uW,
+the VMC charge sourced a conversion 350 to 437 fC), twelve conversions
+0.42/0.48/0.47 to 0.30/0.43/0.52 LSB (tt/ss_cold/ff_hot), and the bridge
+residual over ten samples at most 0.071 LSB. The sine record was also
+split from eight segments to sixteen between the two runs, so the SNDR
+change is not set down to the switch alone.

@@ -147,7 +147,8 @@ extracted, unless the row says otherwise.
        reset NMOS at half width.
      - The lsb_reset bench and the row vl_reset (VL's distance from VMC at
        the end of sampling, at every corner, in CI). The memory record at
-       ss_cold with five mismatch samples (design notes, section 5).
+       ss_cold with mismatch samples: 0 LSB in every sample that ran, three
+       of five with each switch (design notes, section 5).
    * - R9
      - With an input pin near 0 V the off sampling switch or its dummy
        leaks about 1 nA at ff_hot, and the two cancel only as well as they
@@ -215,8 +216,8 @@ extracted, unless the row says otherwise.
        through a latch that floats on the boost capacitor, so no device
        sits between the boosted gate and ground. At ff_hot the worst device
        sees 1.339 V with the pins within full scale and 1.371 V with a pin
-       at -0.05 V, and at ss with fast passives and 1.32 V it sees 1.40 V.
-       Partly open.
+       at -0.05 V, and at ss with fast passives and 1.32 V it sees 1.40 V
+       (1.39 V with the T-switch of finding R9). Partly open.
      - The bootstrap bench prints max_vgs_v, max_vgd_v, max_vds_v and
        max_full_scale_v at every corner and at the crossings.
    * - R15

@@ -43,27 +43,25 @@ whole-converter bench simulates its C-only extraction.
 The table below holds the figure of each row of the specification and of
 the project's own rows. Every transistor figure comes from the schematic
 switches and comparator with the drawn C-DAC array extracted (capacitance
-only). The sine, twelve-conversion, wake and own-row figures are from the
-signoff run of .ci/run on a clean clone, with the sine record then in eight segments of
-eight conversions (it now runs as sixteen of four); the others are from
-signoff sim runs of each bench at the corners given.
+only). The figures named "signoff run of .ci/run" are from the clean-clone
+run of .ci/run with the T-switch (design notes, section 6); the others are
+from signoff sim runs of each bench at the corners given.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 61.30 dB | tt | extracted array | signoff run of .ci/run, sine |
-| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.475 uW | tt | extracted array | signoff run of .ci/run, sine |
-| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.42, 0.48, 0.47 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
-| Full scale from the same fit (design review R2) | none | 0.967, 0.970, 0.965 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
+| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 60.25 dB | tt | extracted array | signoff run of .ci/run, sine |
+| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.500 uW | tt | extracted array | signoff run of .ci/run, sine |
+| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.30, 0.43, 0.52 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
+| Full scale from the same fit (design review R2) | none | 0.969, 0.971, 0.967 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | all three | extracted array | signoff run of .ci/run, twelve |
-| bridge_residual: kept trim code, nominal | at most 0.25 LSB | 0.080, 0.001, 0.102 LSB | tt, ss_cold, ff_hot | extracted array | signoff sim, trim |
-| bridge_residual: ten mismatch samples (pending) | at most 0.25 LSB | 0.069 LSB in nine; one sample stops | ss_cold | extracted array | signoff run of .ci/run, trim |
+| bridge_residual: kept trim code, ten mismatch samples | at most 0.25 LSB | 0.071 LSB (0.019 to 0.071, code 8 in all) | ss_cold | extracted array | signoff run of .ci/run, trim |
 | pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 37.7 nA | ff_hot | extracted array | signoff run of .ci/run, wake |
 | wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | extracted array | signoff run of .ci/run, wake |
 | wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | extracted array | signoff run of .ci/run, wake |
 | array_bridge_dnl (own): bridge DNL at trim code 8, array alone | at most 0.25 LSB | 0.178 LSB | ff_hot | extracted array | signoff run, cdac_array |
-| bp_return_charge (own): charge into VREFN on a return to VMC | at most 0.03 fC | 0.0092 fC | ff_hot | schematic | signoff run of .ci/run, bp_switch |
+| bp_return_charge (own): charge into VREFN on a return to VMC | at most 0.03 fC | 0.0089 fC | ff_hot | schematic | signoff run of .ci/run, bp_switch |
 | vl_reset (own): VL from VMC at the end of sampling | at most 0.05 LSB | 0.000016 LSB | ff_hot | schematic, array extracted | signoff run of .ci/run, lsb_reset |
-| comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff sim, comp_noise |
+| comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run of .ci/run, comp_noise |
 | logic_bench, logic_reset | 0 | 0 | none | Icarus | make check |
 | sndr, sndr_stretch, dnl, model_agreement | model rows | not measured | | model not built | signoff/pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | flow rows | not measured | | flow not built | signoff/pending |
