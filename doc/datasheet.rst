@@ -129,9 +129,9 @@ The trim word TRIM[3:0] switches Ct x {1, 2, 4, 8} (Ct = Ca/8, 10 fF) from
 VL to VSSA. For each code the trim procedure steps one MSB unit up and then
 the whole LSB segment with its dummy down, and takes the bridge DNL from the
 two steps, DNL_b = 32 (1 - r') - 1 with r' the ratio of the LSB-segment step
-to the MSB-unit step (ideal 31/32). It keeps the code with the least
-|DNL_b|. The procedure never reads a code width at an odd multiple of 32,
-which carries only 1/31 of the bridge error. The nominal code is 8. Figure
+to the MSB-unit step (ideal 31/32). It keeps the code where DNL_b is
+smallest in magnitude. The procedure never reads a code width at an odd
+multiple of 32, which carries only 1/31 of the bridge error. The nominal code is 8. Figure
 3 shows DNL_b against the code for every mismatch sample of the trim bench.
 
 Capacitor errors in this datasheet are taken after trim. The comparator

@@ -496,9 +496,10 @@ power-down current follows the transistors: at most 37.7 nA with ff at
 70 C and 1.32 V, and under 1 nA at ss and 0 C. The converter wakes in
 0.794 us and its first code equals the settled code at every crossing.
 
-With the T-switch of section 3.5 the bootstrap bench was run again at the
-same crossings (build/records/crossings_tswitch). The table below gives its
-figures; the other benches at the crossings have the first switch.
+With the T-switch of section 3.5 the benches that hold the sampling switch
+were run again at the same crossings (build/records/crossings_tswitch):
+bootstrap, bp_switch, lsb_reset, trim and wake. The comparator benches hold
+no sampling switch. The table below gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -539,9 +540,68 @@ figures; the other benches at the crossings have the first switch.
      - 0.001
      - 0.15
      - 0.16
+   * - bp_switch: charge into VREFN on the return, fC (row limit 0.03)
+     - 0.0007
+     - 0.016
+     - 0.0022
+     - 0.0064
+     - 0.013
+     - 0.0081
+   * - bp_switch: 8 Cu settled to 0.1 LSB, ns (target 100)
+     - 83
+     - 20
+     - 69
+     - 30
+     - 24
+     - 25
+   * - lsb_reset: VL from VMC after sampling, LSB (row limit 0.05)
+     - 7e-6
+     - 5e-5
+     - 7e-6
+     - 6e-7
+     - 5e-5
+     - 2e-5
+   * - lsb_reset: VL time constant, ns
+     - 43
+     - 4.7
+     - 35
+     - 2.5
+     - 5.3
+     - 1.8
+   * - trim: kept code and bridge residual, LSB (row limit 0.25)
+     - 8, 0.002
+     - 7, 0.101
+     - 7, 0.100
+     - 7, 0.102
+     - 8, 0.002
+     - 8, 0.002
+   * - wake: power-down current, nA (row limit 100)
+     - 0.70
+     - 33.3
+     - 0.70
+     - 1.02
+     - 33.3
+     - 37.7
+   * - wake: release to first SAMPLE rise, us (row limit 2)
+     - 0.794
+     - 0.794
+     - 0.794
+     - 0.794
+     - 0.794
+     - 0.794
+   * - wake: first code against the settled code, LSB (row limit 1)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
 The T-switch tracks within 0.053 LSB and its Ron stays under 560 Ohm at
-every crossing. At the two crossings at 1.32 V it still puts 1.39 and
+every crossing; the switches, the reset and the trim keep the figures that
+they had with the first switch, and the converter wakes and converts at
+every crossing, with the power-down current at most 37.7 nA (pins near
+VMC, as in the wake bench). At the two crossings at 1.32 V it still puts 1.39 and
 1.37 V on a device, as the first switch did (1.40 and 1.38 V).
 
 5. Mismatch records
