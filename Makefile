@@ -65,7 +65,7 @@ crossings: build
 
 # Three records, independent of one another (make -j 3 mismatch runs them
 # together). A twelve-conversion run starts one ngspice process for each of
-# its four segments, so two runs go at once; the memory run is one segment.
+# its four segments, so two runs go at once; a memory run starts three.
 # The nominal run also reads the model_agreement row, which waits for the
 # model, so its verdict does not stop the others.
 mismatch: mismatch-nominal mismatch-memory mismatch-twelve

@@ -23,6 +23,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.getcwd())
+
+from benches import converter  # noqa: E402
+
 # timing and signal, as in the deck
 PERIOD = 5e-6
 TRACK_START = 1.0005e-6  # 50 % of the first rising edge
@@ -137,10 +141,7 @@ def vmc_charge():
     """Charge that VMC sources and takes back in one conversion of the main pair."""
     time, values = load("vmc.txt")
     start = TRACK_START + PERIOD * POWER_CONVERSION - 100e-9
-    inside = (time >= start) & (time <= start + PERIOD)
-    current = values[inside, 0]
-    sourced = integral(time[inside], np.maximum(-current, 0.0))
-    returned = integral(time[inside], np.maximum(current, 0.0))
+    _, sourced, returned = converter.window_charge(time, values[:, 0], start, start + PERIOD)
     return sourced, returned
 
 
