@@ -234,6 +234,36 @@ pin at -0.05 V the devices between VDDA and a node that follows the pin see
 VDDA + 0.05 V. The boost capacitor grew to 220 fF to keep Ron at 523 Ohm
 at ss_cold.
 
+Second redesign for design review R14, at block level only (branch
+r14, bootstrap bench at ff_hot and at the two 1.32 V crossings, runs in
+that tree's build/work/r14_a2, r14_a3, r14_a3b and r14_a3c). The devices
+above 1.32 V were of three kinds: those between VDDA and a node that
+follows a pin at -0.05 V (xbottom_cascode, xcontrol_set, xfollow and, for
+2 ns after turn-off, xcharge), two floating inner nodes (the middle of the
+clamp detector's stack settled 70 mV below VSSA, and ground_middle was
+coupled 0.1 V below VSSA at turn-on), and edge overshoot of 10 to 40 mV on
+the control nodes. The steps and their results:
+
+- Stacking xcontrol_set, adding a PMOS under xfollow gated by sample_b,
+  gating the cascode from sample_b and pulling clamp_enable low in track:
+  1.348 V at ff_hot, but 1.42 V at ss with fast passives, from the two
+  floating nodes.
+- One longer device in place of the detector's stack and 6 fF on
+  ground_middle: 1.348, 1.363 and 1.371 V; the hold current of one switch
+  at ff_hot rose from 2.78 to 4.97 nA.
+- A series PMOS under xcharge: failed, its middle node followed ct to
+  1.8 V at turn-off; removed.
+- The cascode gate from a follower one threshold below sample_b: 1.343 V
+  at ff_hot (edge overshoot only), 1.36 and 1.37 V at the crossings, from
+  xcharge with the gate at a pin below VSSA for 2 ns after turn-off and
+  from ground_middle. The hold current rose to 6.9 nA and the hold droop
+  at ss with fast passives from 0.15 to 0.52 LSB, read as a higher trip of
+  the clamp detector; longer detector devices were set to restore it but
+  not run.
+
+None of these is in the product: the last set was not run at tt, ss_cold
+or in the converter.
+
 3.4 Junction areas
 -------------------
 
@@ -665,9 +695,12 @@ conversions after a lead-in, side by side.
 With the T-switch the nominal codes come from the clean-clone CI run
 (twelve bench): at ss_cold 37 123 210 296 382 468 555 641 727 813 900 986,
 at ff_hot 35 121 208 295 382 468 555 641 728 815 902 988. The table below
-gives the samples that ran (build/records/twelve_mismatch for ss_cold, and
-build/records/twelve_mismatch_ff_hot). The ss_cold samples 3 to 5 were
-stopped unrun to give the cores to ff_hot, where the hold leak binds.
+gives all five samples at each corner. The ss_cold samples come from a
+run of all five on commit 77bb171 with no other load on the cores
+(build/records/twelve_mismatch_ss, signoff sim on the records
+configuration, twelve, ss_cold, five samples); samples 1 and 2 gave the same
+codes as in the earlier run that stopped after them. The ff_hot samples
+come from build/records/twelve_mismatch_ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -685,6 +718,18 @@ stopped unrun to give the cores to ff_hot, where the hold leak binds.
      - 2
      - 1
      - 0.53
+   * - ss_cold 3
+     - -1
+     - 1
+     - 0.61
+   * - ss_cold 4
+     - 1.5
+     - 0.5
+     - 0.44
+   * - ss_cold 5
+     - 1
+     - 0
+     - 0.43
    * - ff_hot 1
      - 3.5
      - 1.5
@@ -714,13 +759,14 @@ codes sit within 0.5 LSB of the shift. It is read as the capacitor and
 comparator mismatch of that sample, not as hold leakage. The worst error
 after the offset and gain fit, 0.79 LSB, is within the 2 LSB of the row
 twelve_mismatch. No code at the ends of the range moved by more than
-1 LSB in any sample that ran with the T-switch.
+1 LSB in any of the ten samples with the T-switch.
 
-The memory bench with the T-switch read memory_lsb = 0 in samples 3, 4
-and 5 (build/records/memory); samples 1 and 2 each reran a segment after a
-timestep stop and passed the 60-minute limit under the load of the CI run.
-The LSB-node reset leaves no memory of the previous code in any sample that
-ran.
+The memory bench with the T-switch read memory_lsb = 0 in all five
+ss_cold samples, in a run on commit 77bb171 with only block benches beside
+it (build/records/memory_ss); one or no segment a sample was rerun after a
+timestep stop. An earlier run beside the CI run had lost samples 1 and 2
+to the 60-minute limit. The LSB-node reset leaves no memory of the
+previous code in any sample.
 
 6. Continuous integration
 =========================
