@@ -237,17 +237,18 @@ at ss_cold.
 Second redesign for design review R14, at block level only (branch
 r14, bootstrap bench at ff_hot and at the two 1.32 V crossings, runs in
 that tree's build/work/r14_a2, r14_a3, r14_a3b and r14_a3c). The devices
-above 1.32 V were of three kinds: those between VDDA and a node that
-follows a pin at -0.05 V (xbottom_cascode, xcontrol_set, xfollow and, for
-2 ns after turn-off, xcharge), two floating inner nodes (the middle of the
-clamp detector's stack settled 70 mV below VSSA, and ground_middle was
-coupled 0.1 V below VSSA at turn-on), and edge overshoot of 10 to 40 mV on
-the control nodes. The steps and their results:
+above 1.32 V in the product's switch were of three kinds: those between
+VDDA and a node that follows a pin at -0.05 V (xbottom_cascode,
+xcontrol_set, xfollow and, for 2 ns after turn-off, xcharge), the middle of
+the clamp detector's stack, which floats and settled 70 mV below VSSA in
+hold, and edge overshoot of 10 to 40 mV on the control nodes. The steps and
+their results:
 
 - Stacking xcontrol_set, adding a PMOS under xfollow gated by sample_b,
   gating the cascode from sample_b and pulling clamp_enable low in track:
-  1.348 V at ff_hot, but 1.42 V at ss with fast passives, from the two
-  floating nodes.
+  1.348 V at ff_hot, but 1.42 V at ss with fast passives, from the
+  detector's floating middle and from ground_middle, which now floats in
+  track and was coupled 0.1 V below VSSA at turn-on.
 - One longer device in place of the detector's stack and 6 fF on
   ground_middle: 1.348, 1.363 and 1.371 V; the hold current of one switch
   at ff_hot rose from 2.78 to 4.97 nA.
@@ -696,7 +697,7 @@ With the T-switch the nominal codes come from the clean-clone CI run
 (twelve bench): at ss_cold 37 123 210 296 382 468 555 641 727 813 900 986,
 at ff_hot 35 121 208 295 382 468 555 641 728 815 902 988. The table below
 gives all five samples at each corner. The ss_cold samples come from a
-run of all five on commit 77bb171 with no other load on the cores
+run of all five on commit 77bb171 with only block benches beside it
 (build/records/twelve_mismatch_ss, signoff sim on the records
 configuration, twelve, ss_cold, five samples); samples 1 and 2 gave the same
 codes as in the earlier run that stopped after them. The ff_hot samples
