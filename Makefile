@@ -16,6 +16,7 @@ RECORDS := records/bogbean_sar_records.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORES   ?= $(shell nproc)
+JOBS    ?= 4
 
 CROSSINGS       := ss_cold,ff_hot_low,ss_fast_passives_low,ss_fast_passives_high,ff_slow_passives_low,ff_slow_passives_high
 CROSSING_BENCHES := bootstrap comparator comp_noise bp_switch lsb_reset trim wake
@@ -41,11 +42,13 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whole, and a failed one fails the check only after
-# the other has run and the pending list is printed.
+# the other has run and the pending list is printed. The converter's runners
+# hold one to four ngspice processes each, so four benches side by side keep
+# about one process a core on 8 cores.
 check: build rtl-lint rtl-test rtl-smoke test
 	@status=0; \
 	$(SIGNOFF) run $(ARRAY) || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
@@ -64,8 +67,8 @@ crossings: build
 	done; exit $$status
 
 # Three records, independent of one another (make -j 3 mismatch runs them
-# together). A twelve-conversion run starts one ngspice process for each of
-# its four segments, so two runs go at once; a memory run starts three.
+# together). A twelve-conversion run holds two ngspice processes and a
+# memory run three.
 # The nominal run also reads the model_agreement row, which waits for the
 # model, so its verdict does not stop the others.
 mismatch: mismatch-nominal mismatch-memory mismatch-twelve
@@ -75,10 +78,10 @@ mismatch-nominal: build
 	  --out build/records/twelve_nominal
 
 mismatch-memory: build
-	$(SIGNOFF) sim $(RECORDS) memory -j $(CORES) --out build/records/memory
+	$(SIGNOFF) sim $(RECORDS) memory -j 2 --out build/records/memory
 
 mismatch-twelve: build
-	$(SIGNOFF) sim $(RECORDS) twelve -j 2 --out build/records/twelve_mismatch
+	$(SIGNOFF) sim $(RECORDS) twelve -j 3 --out build/records/twelve_mismatch
 
 clean: rtl-clean layout-clean
 	rm -rf build

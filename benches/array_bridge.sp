@@ -31,10 +31,10 @@ rsamp   samp_s   sample 50
 vsampb  sampb_s  0 pwl(0 0 50n 0 {50n+tedge} {vdd})
 rsampb  sampb_s  sample_b 50
 
-* Top plates: sampling switch as in the bootstrapped switch, comparator
-* input device in reset as load
-xsw_topp topp sample vmc 0 sg13_lv_nmos w=3u l=0.13u ng=2
-xsw_topn topn sample vmc 0 sg13_lv_nmos w=3u l=0.13u ng=2
+* Top plates: the T-switch's output device, whose middle node sits at VMC
+* in hold, and the comparator input device in reset as load
+xsw_topp topp sample vmc 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xsw_topn topn sample vmc 0 sg13_lv_nmos w=4u l=0.13u ng=2
 xcmp_p   vdda topp vdda 0 sg13_lv_nmos w=2u l=0.2u
 xcmp_n   vdda topn vdda 0 sg13_lv_nmos w=2u l=0.2u
 

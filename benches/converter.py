@@ -74,6 +74,10 @@ xadc vinp vinn vrefp vrefn vmc vdda 0 vddd 0 clk pd trim3 trim2 trim1 trim0
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers trtol from 7 to 1 for the whole circuit whenever an XSPICE
+* device is present, which nearly doubles the time points; the converter
+* runs at the default that every block bench uses.
+set xtrtol=7
 run
 rusage all
 wrdata codes.dat v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
@@ -251,13 +255,18 @@ def fallbacks(logs):
     return sum(1 for log in logs if log.startswith("fallback:"))
 
 
-def run_all(folders):
-    workers = max(1, min(len(folders), os.cpu_count() or 1))
+def run_all(folders, processes):
+    """Runs the folders' decks, at most `processes` ngspice runs at a time.
+
+    signoff runs benches, corners and samples side by side, so each runner
+    holds a fixed share of the cores rather than all of them.
+    """
+    workers = max(1, min(len(folders), processes))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(simulate, folders))
 
 
-def run_segments(title, inputs_by_segment, tstop_ns, trim_code):
+def run_segments(title, inputs_by_segment, tstop_ns, trim_code, processes):
     """Writes and runs one deck a segment, each released from power-down."""
     folders = []
     for index, inputs in enumerate(inputs_by_segment):
@@ -265,7 +274,7 @@ def run_segments(title, inputs_by_segment, tstop_ns, trim_code):
         write_deck(folder, f"{title} segment {index}", inputs, tstop_ns, trim_code,
                    [(RELEASE_NS, False)])
         folders.append(folder)
-    return folders, run_all(folders)
+    return folders, run_all(folders, processes)
 
 
 def segment_codes(folder, vddd, count):

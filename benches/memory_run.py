@@ -19,6 +19,7 @@ from benches import converter  # noqa: E402
 FULL_V = 0.90
 MID_V = 0.0131
 TRIM_CODE = 8
+PROCESSES = 3
 
 # Lead-in and inputs of each segment
 SEGMENTS = (
@@ -47,7 +48,8 @@ def main():
     tstop_ns = converter.first_sample_ns(fclk) + 1e9 * period * (count + 1) + 3e9 / fclk
 
     inputs = [converter.step_inputs([lead, *values], fclk) for lead, values in SEGMENTS]
-    folders, logs = converter.run_segments("memory", inputs, tstop_ns, TRIM_CODE)
+    folders, logs = converter.run_segments("memory", inputs, tstop_ns, TRIM_CODE,
+                                           PROCESSES)
     codes = []
     for folder in folders:
         segment, times = converter.segment_codes(folder, vddd, count)

@@ -24,6 +24,10 @@ LEVEL_DBFS = -1.0
 FULL_SCALE_V = 1.0
 TRIM_CODE = 8
 
+# ngspice runs at a time: the sine runs at tt alone, beside the other
+# benches' corners
+PROCESSES = 4
+
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -49,7 +53,8 @@ def main():
         segments.append(
             f"vinp vinp_s 0 sin({{vmc}} {amplitude} {frequency} 0 0 {phase:.6f})\n"
             f"vinn vinn_s 0 sin({{vmc}} {-amplitude} {frequency} 0 0 {phase:.6f})")
-    folders, logs = converter.run_segments("sine", segments, tstop_ns, TRIM_CODE)
+    folders, logs = converter.run_segments("sine", segments, tstop_ns, TRIM_CODE,
+                                           PROCESSES)
 
     # Charge of each supply: drawn, sourced, returned
     codes = []

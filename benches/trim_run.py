@@ -23,6 +23,9 @@ from model.trim import CODES, bridge_dnl_lsb, choose_code, parse_steps  # noqa: 
 DECK = "benches/trim.sp"
 CODE_LINE = ".param trimcode=8"
 
+# ngspice runs at a time; the row runs ten samples side by side
+PROCESSES = 2
+
 
 def write_decks(text):
     """One folder and deck for each trim code."""
@@ -53,7 +56,7 @@ def steps_line(code, log):
 def main():
     with open(DECK) as handle:
         folders = write_decks(handle.read())
-    logs = converter.run_all(folders)
+    logs = converter.run_all(folders, PROCESSES)
     lines = [steps_line(code, log) for code, log in enumerate(logs)]
     steps = parse_steps(lines)
 

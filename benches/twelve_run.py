@@ -5,7 +5,8 @@
 """Twelve DC inputs from -0.90 to +0.90 V, one a conversion, run as three
 segments of four conversions, each with one lead-in conversion. The error is
 taken after a least-squares offset and gain fit. A fourth segment converts
-+1.2 V and -1.2 V, beyond full scale, which must clip to 1023 and 0."""
++1.1 V and -1.1 V, beyond full scale with each pin at the edge of its range
+(-0.05 and 1.05 V), which must clip to 1023 and 0."""
 
 import os
 import sys
@@ -21,8 +22,13 @@ from model.measure import fit_error_lsb  # noqa: E402
 INPUTS_V = np.linspace(-0.90, 0.90, 12)
 SEGMENTS = 3
 TRIM_CODE = 8
+PROCESSES = 2
 LSB_V = 2.0 / 1024
-OVER_RANGE = (("plus_1p2", 1.2, 1023), ("minus_1p2", -1.2, 0))
+OVER_RANGE = (("plus_1p1", 1.1, 1023), ("minus_1p1", -1.1, 0))
+
+# Least full scale that the top-plate parasitic budget of design review R2
+# (35 fF) allows
+FULL_SCALE_BUDGET_V = 0.96
 
 
 def main():
@@ -39,7 +45,8 @@ def main():
         segments.append(converter.step_inputs([values[0], *values], fclk))
     over_inputs = [value for _, value, _ in OVER_RANGE]
     segments.append(converter.step_inputs([over_inputs[0], *over_inputs], fclk))
-    folders, logs = converter.run_segments("twelve", segments, tstop_ns, TRIM_CODE)
+    folders, logs = converter.run_segments("twelve", segments, tstop_ns, TRIM_CODE,
+                                           PROCESSES)
 
     codes = []
     for folder in folders[:SEGMENTS]:
@@ -57,6 +64,7 @@ def main():
     print(f"max_err_lsb = {error:.3f}")
     print(f"fallback_runs = {converter.fallbacks(logs)}")
     print(f"full_scale_v = {512 / gain:.4f}")
+    print(f"full_scale_budget_v = {FULL_SCALE_BUDGET_V:.4f}")
     print(f"offset_lsb = {offset - 511.5:.3f}")
     print(f"code_at_minus_0p9 = {codes[0]}")
     print(f"code_at_plus_0p9 = {codes[-1]}")

@@ -83,15 +83,46 @@ adut [comp_d pd_d clk_d]
 +  drdy_d] sar_ctrl_model
 .model sar_ctrl_model d_cosim simulation="$ROOT/build/rtl/sar_ctrl_cosim.so"
 
+* The bridges end at the logic's own nets; kit buffers on VDDD drive every
+* analog input, so the switch cells see the edges of real cells.
 aout [sample_d cmpclk_d up8_d up7_d up6_d up5_d up4_d up3_d up2_d up1_d
 +  dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dmp_d dmn_d
 +  dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
 +  drdy_d]
-+ [sample cmpclk up8 up7 up6 up5 up4 up3 up2 up1
-+  dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dmp dmn
++ [sample_logic cmpclk_logic up8_logic up7_logic up6_logic up5_logic
++  up4_logic up3_logic up2_logic up1_logic
++  dn8_logic dn7_logic dn6_logic dn5_logic dn4_logic dn3_logic dn2_logic dn1_logic
++  dmp_logic dmn_logic
 +  DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
 +  DRDY] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
+
+* ---- Control buffers --------------------------------------------------------
+
+* SAMPLE drives both sampling switches, both LSB resets and 10 fF of wire,
+* about 32 fF in all.
+xdrive_sample sample sample_logic VDDD VSSD sg13g2_buf_2
+xdrive_cmpclk cmpclk cmpclk_logic VDDD VSSD sg13g2_buf_1
+
+* Each UP and DN line drives one input inverter in a P and an N cell.
+xdrive_up8 up8 up8_logic VDDD VSSD sg13g2_buf_1
+xdrive_up7 up7 up7_logic VDDD VSSD sg13g2_buf_1
+xdrive_up6 up6 up6_logic VDDD VSSD sg13g2_buf_1
+xdrive_up5 up5 up5_logic VDDD VSSD sg13g2_buf_1
+xdrive_up4 up4 up4_logic VDDD VSSD sg13g2_buf_1
+xdrive_up3 up3 up3_logic VDDD VSSD sg13g2_buf_1
+xdrive_up2 up2 up2_logic VDDD VSSD sg13g2_buf_1
+xdrive_up1 up1 up1_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn8 dn8 dn8_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn7 dn7 dn7_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn6 dn6 dn6_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn5 dn5 dn5_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn4 dn4 dn4_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn3 dn3 dn3_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn2 dn2 dn2_logic VDDD VSSD sg13g2_buf_1
+xdrive_dn1 dn1 dn1_logic VDDD VSSD sg13g2_buf_1
+xdrive_dmp dmp dmp_logic VDDD VSSD sg13g2_buf_1
+xdrive_dmn dmn dmn_logic VDDD VSSD sg13g2_buf_1
 
 * ---- Wire loads -------------------------------------------------------------
 
@@ -100,5 +131,32 @@ xpar_sample sample VSSA cparasitic c=10f
 xpar_cmpclk cmpclk VSSA cparasitic c=5f
 xpar_clk    CLK    VSSD cparasitic c=5f
 xpar_comp   comp   VSSD cparasitic c=3f
+
+* Route from the array's edge to the blocks beside it, estimated until the
+* core is drawn: about 40 um of top metal on each top plate (sampling switch
+* and comparator), 20 um on each LSB-segment node (reset and trim bank) and
+* 30 um of lower metal on each bit line to its switch cell.
+xroute_topp topp VSSA cparasitic c=4f
+xroute_topn topn VSSA cparasitic c=4f
+xroute_vlp  vlp  VSSA cparasitic c=2f
+xroute_vln  vln  VSSA cparasitic c=2f
+xroute_bp8  bp8  VSSA cparasitic c=3f
+xroute_bp7  bp7  VSSA cparasitic c=3f
+xroute_bp6  bp6  VSSA cparasitic c=3f
+xroute_bp5  bp5  VSSA cparasitic c=3f
+xroute_bp4  bp4  VSSA cparasitic c=3f
+xroute_bp3  bp3  VSSA cparasitic c=3f
+xroute_bp2  bp2  VSSA cparasitic c=3f
+xroute_bp1  bp1  VSSA cparasitic c=3f
+xroute_bpd  bpd  VSSA cparasitic c=3f
+xroute_bn8  bn8  VSSA cparasitic c=3f
+xroute_bn7  bn7  VSSA cparasitic c=3f
+xroute_bn6  bn6  VSSA cparasitic c=3f
+xroute_bn5  bn5  VSSA cparasitic c=3f
+xroute_bn4  bn4  VSSA cparasitic c=3f
+xroute_bn3  bn3  VSSA cparasitic c=3f
+xroute_bn2  bn2  VSSA cparasitic c=3f
+xroute_bn1  bn1  VSSA cparasitic c=3f
+xroute_bnd  bnd  VSSA cparasitic c=3f
 
 .ends bogbean_sar
