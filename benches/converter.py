@@ -74,10 +74,6 @@ xadc vinp vinn vrefp vrefn vmc vdda 0 vddd 0 clk pd trim3 trim2 trim1 trim0
 .control
 set wr_singlescale
 set wr_vecnames
-* ngspice lowers trtol from 7 to 1 for the whole circuit whenever an XSPICE
-* device is present, which nearly doubles the time points; the converter
-* runs at the default that every block bench uses.
-set xtrtol=7
 run
 rusage all
 wrdata codes.dat v(drdy) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
