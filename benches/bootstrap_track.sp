@@ -27,8 +27,8 @@ vinp_source inp_source 0 sin({vmc} 0.47202 96.875k 0 0 0)
 vinn_source inn_source 0 sin({vmc} -0.47202 96.875k 0 0 0)
 rinp inp_source inp 1k
 rinn inn_source inn 1k
-xswitch_p inp topp sample vmc vdda 0 bootstrap_switch
-xswitch_n inn topn sample vmc vdda 0 bootstrap_switch
+xswitch_p inp topp sample 0 vmc vdda 0 bootstrap_switch
+xswitch_n inn topn sample 0 vmc vdda 0 bootstrap_switch
 * top-plate loads: 1.1 pF of MIM (16.1 units of 68 fF), 25 fF of comparator and wiring
 xdac_p topp 0 cap_cmim w=27u l=27u
 xdac_n topn 0 cap_cmim w=27u l=27u
@@ -45,7 +45,7 @@ vron_source ron_source 0 pwl(0 0
 + 48.5u 0.6 48.501u 0.666667 53.5u 0.666667 53.501u 0.733333 58.5u 0.733333 58.501u 0.8
 + 63.5u 0.8 63.501u 0.866667 68.5u 0.866667 68.501u 0.933333 73.5u 0.933333 73.501u 1.0)
 rron ron_source ron_in 1k
-xron_switch ron_in ron_out sample vmc_aux vdda_aux 0 bootstrap_switch
+xron_switch ron_in ron_out sample 0 vmc_aux vdda_aux 0 bootstrap_switch
 xron_dac ron_out 0 cap_cmim w=27u l=27u
 iron_test 0 ron_out pulse(0 10u 1.4005u 10n 10n 290n 5u)
 
@@ -55,8 +55,8 @@ vfeedp_source feedp_source 0 pulse(0 1 3.333u 1n 1n 4.999u 10u)
 vfeedn_source feedn_source 0 pulse(1 0 3.333u 1n 1n 4.999u 10u)
 rfeedp feedp_source feedp 1k
 rfeedn feedn_source feedn 1k
-xfeed_p feedp feed_topp sample vmc_aux vdda_aux 0 bootstrap_switch
-xfeed_n feedn feed_topn sample vmc_aux vdda_aux 0 bootstrap_switch
+xfeed_p feedp feed_topp sample 0 vmc_aux vdda_aux 0 bootstrap_switch
+xfeed_n feedn feed_topn sample 0 vmc_aux vdda_aux 0 bootstrap_switch
 xfeed_dac_p feed_topp 0 cap_cmim w=27u l=27u
 xfeed_dac_n feed_topn 0 cap_cmim w=27u l=27u
 xfeed_wire_p feed_topp 0 cparasitic c=25f
@@ -68,7 +68,7 @@ rload_sample load_sample_source load_sample 50
 vload_in load_in_source 0 {vmc}
 rload_in load_in_source load_in 1k
 vload_drive load_out 0 pwl(0 0.45 3u 0.45 3.05u 0.55)
-xload_switch load_in load_out load_sample vmc_aux vdda_aux 0 bootstrap_switch
+xload_switch load_in load_out load_sample 0 vmc_aux vdda_aux 0 bootstrap_switch
 
 * device voltages: pins at their extremes
 * Eight conversions, repeated, with (P, N) at (0.5, 0.5), (0, 1), (1, 0),
@@ -85,8 +85,8 @@ vstress_n_source stress_n_source 0 pwl(0 0.5 3.5u 0.5 3.501u 1 8.5u 1 8.501u 0 1
 + 58.5u {vdd} 58.501u 0 63.5u 0 63.501u 1 68.5u 1 68.501u 1 73.5u 1 73.501u -0.05)
 rstress_p stress_p_source stress_inp 1k
 rstress_n stress_n_source stress_inn 1k
-xstress_p stress_inp stress_topp sample vmc_aux vdda_aux 0 bootstrap_switch
-xstress_n stress_inn stress_topn sample vmc_aux vdda_aux 0 bootstrap_switch
+xstress_p stress_inp stress_topp sample 0 vmc_aux vdda_aux 0 bootstrap_switch
+xstress_n stress_inn stress_topn sample 0 vmc_aux vdda_aux 0 bootstrap_switch
 xstress_dac_p stress_topp 0 cap_cmim w=27u l=27u
 xstress_dac_n stress_topn 0 cap_cmim w=27u l=27u
 xstress_wire_p stress_topp 0 cparasitic c=25f
@@ -109,11 +109,11 @@ rstress_top_n stress_topn top_level 100G
 .save v(supply) i(vsupply) i(vvmc) i(vload_drive)
 * every device terminal of the main and stress pairs
 .save v(vdda) v(vmc) v(inp) v(inn) v(sample)
-.save v(xswitch_p.sample_b) v(xswitch_p.sample_true) v(xswitch_p.ground_enable) v(xswitch_p.ground_middle) v(xswitch_p.gate) v(xswitch_p.ct) v(xswitch_p.cb) v(xswitch_p.top_control) v(xswitch_p.keeper_middle) v(xswitch_p.follow_middle) v(xswitch_p.switch_middle) v(xswitch_p.clamp_middle) v(xswitch_p.clamp_enable) v(xswitch_p.enable_middle)
-.save v(xswitch_n.sample_b) v(xswitch_n.sample_true) v(xswitch_n.ground_enable) v(xswitch_n.ground_middle) v(xswitch_n.gate) v(xswitch_n.ct) v(xswitch_n.cb) v(xswitch_n.top_control) v(xswitch_n.keeper_middle) v(xswitch_n.follow_middle) v(xswitch_n.switch_middle) v(xswitch_n.clamp_middle) v(xswitch_n.clamp_enable) v(xswitch_n.enable_middle)
+.save v(xswitch_p.sample_b) v(xswitch_p.sample_true) v(xswitch_p.ground_enable) v(xswitch_p.ground_middle) v(xswitch_p.gate) v(xswitch_p.ct) v(xswitch_p.cb) v(xswitch_p.top_control) v(xswitch_p.keeper_middle) v(xswitch_p.follow_middle) v(xswitch_p.switch_middle) v(xswitch_p.clamp_middle) v(xswitch_p.clamp_enable) v(xswitch_p.enable_middle) v(xswitch_p.enable_supply)
+.save v(xswitch_n.sample_b) v(xswitch_n.sample_true) v(xswitch_n.ground_enable) v(xswitch_n.ground_middle) v(xswitch_n.gate) v(xswitch_n.ct) v(xswitch_n.cb) v(xswitch_n.top_control) v(xswitch_n.keeper_middle) v(xswitch_n.follow_middle) v(xswitch_n.switch_middle) v(xswitch_n.clamp_middle) v(xswitch_n.clamp_enable) v(xswitch_n.enable_middle) v(xswitch_n.enable_supply)
 .save v(vdda_aux) v(vmc_aux) v(stress_inp) v(stress_inn) v(stress_topp) v(stress_topn)
-.save v(xstress_p.sample_b) v(xstress_p.sample_true) v(xstress_p.ground_enable) v(xstress_p.ground_middle) v(xstress_p.gate) v(xstress_p.ct) v(xstress_p.cb) v(xstress_p.top_control) v(xstress_p.keeper_middle) v(xstress_p.follow_middle) v(xstress_p.switch_middle) v(xstress_p.clamp_middle) v(xstress_p.clamp_enable) v(xstress_p.enable_middle)
-.save v(xstress_n.sample_b) v(xstress_n.sample_true) v(xstress_n.ground_enable) v(xstress_n.ground_middle) v(xstress_n.gate) v(xstress_n.ct) v(xstress_n.cb) v(xstress_n.top_control) v(xstress_n.keeper_middle) v(xstress_n.follow_middle) v(xstress_n.switch_middle) v(xstress_n.clamp_middle) v(xstress_n.clamp_enable) v(xstress_n.enable_middle)
+.save v(xstress_p.sample_b) v(xstress_p.sample_true) v(xstress_p.ground_enable) v(xstress_p.ground_middle) v(xstress_p.gate) v(xstress_p.ct) v(xstress_p.cb) v(xstress_p.top_control) v(xstress_p.keeper_middle) v(xstress_p.follow_middle) v(xstress_p.switch_middle) v(xstress_p.clamp_middle) v(xstress_p.clamp_enable) v(xstress_p.enable_middle) v(xstress_p.enable_supply)
+.save v(xstress_n.sample_b) v(xstress_n.sample_true) v(xstress_n.ground_enable) v(xstress_n.ground_middle) v(xstress_n.gate) v(xstress_n.ct) v(xstress_n.cb) v(xstress_n.top_control) v(xstress_n.keeper_middle) v(xstress_n.follow_middle) v(xstress_n.switch_middle) v(xstress_n.clamp_middle) v(xstress_n.clamp_enable) v(xstress_n.enable_middle) v(xstress_n.enable_supply)
 .tran 5n 81u
 
 .control
@@ -128,10 +128,10 @@ wrdata load.txt i(vload_drive)
 set wr_singlescale
 set wr_vecnames
 wrdata stress.txt v(vdda) v(vmc) v(inp) v(inn) v(sample) v(topp) v(topn)
-+ v(xswitch_p.sample_b) v(xswitch_p.sample_true) v(xswitch_p.ground_enable) v(xswitch_p.ground_middle) v(xswitch_p.gate) v(xswitch_p.ct) v(xswitch_p.cb) v(xswitch_p.top_control) v(xswitch_p.keeper_middle) v(xswitch_p.follow_middle) v(xswitch_p.switch_middle) v(xswitch_p.clamp_middle) v(xswitch_p.clamp_enable) v(xswitch_p.enable_middle)
-+ v(xswitch_n.sample_b) v(xswitch_n.sample_true) v(xswitch_n.ground_enable) v(xswitch_n.ground_middle) v(xswitch_n.gate) v(xswitch_n.ct) v(xswitch_n.cb) v(xswitch_n.top_control) v(xswitch_n.keeper_middle) v(xswitch_n.follow_middle) v(xswitch_n.switch_middle) v(xswitch_n.clamp_middle) v(xswitch_n.clamp_enable) v(xswitch_n.enable_middle)
++ v(xswitch_p.sample_b) v(xswitch_p.sample_true) v(xswitch_p.ground_enable) v(xswitch_p.ground_middle) v(xswitch_p.gate) v(xswitch_p.ct) v(xswitch_p.cb) v(xswitch_p.top_control) v(xswitch_p.keeper_middle) v(xswitch_p.follow_middle) v(xswitch_p.switch_middle) v(xswitch_p.clamp_middle) v(xswitch_p.clamp_enable) v(xswitch_p.enable_middle) v(xswitch_p.enable_supply)
++ v(xswitch_n.sample_b) v(xswitch_n.sample_true) v(xswitch_n.ground_enable) v(xswitch_n.ground_middle) v(xswitch_n.gate) v(xswitch_n.ct) v(xswitch_n.cb) v(xswitch_n.top_control) v(xswitch_n.keeper_middle) v(xswitch_n.follow_middle) v(xswitch_n.switch_middle) v(xswitch_n.clamp_middle) v(xswitch_n.clamp_enable) v(xswitch_n.enable_middle) v(xswitch_n.enable_supply)
 + v(vdda_aux) v(vmc_aux) v(stress_inp) v(stress_inn) v(stress_topp) v(stress_topn)
-+ v(xstress_p.sample_b) v(xstress_p.sample_true) v(xstress_p.ground_enable) v(xstress_p.ground_middle) v(xstress_p.gate) v(xstress_p.ct) v(xstress_p.cb) v(xstress_p.top_control) v(xstress_p.keeper_middle) v(xstress_p.follow_middle) v(xstress_p.switch_middle) v(xstress_p.clamp_middle) v(xstress_p.clamp_enable) v(xstress_p.enable_middle)
-+ v(xstress_n.sample_b) v(xstress_n.sample_true) v(xstress_n.ground_enable) v(xstress_n.ground_middle) v(xstress_n.gate) v(xstress_n.ct) v(xstress_n.cb) v(xstress_n.top_control) v(xstress_n.keeper_middle) v(xstress_n.follow_middle) v(xstress_n.switch_middle) v(xstress_n.clamp_middle) v(xstress_n.clamp_enable) v(xstress_n.enable_middle)
++ v(xstress_p.sample_b) v(xstress_p.sample_true) v(xstress_p.ground_enable) v(xstress_p.ground_middle) v(xstress_p.gate) v(xstress_p.ct) v(xstress_p.cb) v(xstress_p.top_control) v(xstress_p.keeper_middle) v(xstress_p.follow_middle) v(xstress_p.switch_middle) v(xstress_p.clamp_middle) v(xstress_p.clamp_enable) v(xstress_p.enable_middle) v(xstress_p.enable_supply)
++ v(xstress_n.sample_b) v(xstress_n.sample_true) v(xstress_n.ground_enable) v(xstress_n.ground_middle) v(xstress_n.gate) v(xstress_n.ct) v(xstress_n.cb) v(xstress_n.top_control) v(xstress_n.keeper_middle) v(xstress_n.follow_middle) v(xstress_n.switch_middle) v(xstress_n.clamp_middle) v(xstress_n.clamp_enable) v(xstress_n.enable_middle) v(xstress_n.enable_supply)
 .endc
 .end

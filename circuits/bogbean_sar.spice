@@ -14,8 +14,8 @@
 
 * ---- Sampling switches ------------------------------------------------------
 
-xsw_p VINP topp sample VMC VDDA VSSA bootstrap_switch
-xsw_n VINN topn sample VMC VDDA VSSA bootstrap_switch
+xsw_p VINP topp sample PD VMC VDDA VSSA bootstrap_switch
+xsw_n VINN topn sample PD VMC VDDA VSSA bootstrap_switch
 
 * ---- Capacitor array --------------------------------------------------------
 

@@ -41,6 +41,24 @@
 * about 0.4 V, and xclamp_release opens the clamp as soon as sample_b
 * falls, before the gate rises at turn-on.
 *
+* Power-down. SAMPLE is low, so the cell rests in the hold state, but PD
+* opens the middle clamp: xenable_supply cuts the detector's pull-up and
+* xenable_off holds clamp_enable at VSSA, so that no on device joins the
+* pin to VMC or a supply (design review, finding R18). switch_middle then
+* drifts to the pin through the input device's leak, within microseconds
+* to a pin near VSSA and over milliseconds to a pin above about 0.1 V, and
+* the held plate follows switch_middle through the output device's leak.
+* Both stay within the pin range and VMC, so the T's devices see no more
+* than in track or hold, and xclamp, between switch_middle and
+* clamp_middle at VMC with its gate at VSSA, sees at most VMC + 0.05 V. A
+* pin at -0.05 V still turns xclamp on by up to 0.05 V; a minimum device,
+* which leaks least on this kit, then passes under 1 nA at ff, 1.32 V,
+* 70 C. The clamp is opened at clamp_enable and not by a device in series
+* with switch_middle, because such a device, its gate at VDDA, would see
+* VDDA plus the turn-off step below a pin at -0.05 V. When PD falls,
+* clamp_enable rises at once, as cb is at VSSA in hold, so switch_middle
+* is back at VMC long before the first sampling phase.
+*
 * Voltage stress. Apart from xfollow's gate at VDDA, the latch devices keep
 * every terminal between cb and ct, which differ by the boost voltage, under
 * VDDA, in steady state and in both transitions. xbottom_ground drops the island slowly enough that
@@ -54,7 +72,7 @@
 * see at most cb, which stays within the pin range but for the turn-off
 * step of a few tens of mV.
 
-.subckt bootstrap_switch VIN VOUT SAMPLE VMC VDDA VSSA
+.subckt bootstrap_switch VIN VOUT SAMPLE PD VMC VDDA VSSA
 
 * control buffers
 xbuffer_n sample_b SAMPLE VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fall kicks top_control down at turn-on
@@ -79,9 +97,12 @@ xmiddle_load switch_middle VSSA cap_cmim w=11.3u l=11.3u $ 200 fF, a step of 40 
 * middle clamp to VMC in hold
 xclamp switch_middle clamp_enable clamp_middle VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ carries only nA of leak
 xclamp_release clamp_middle sample_b VMC VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ open before the gate rises
-xenable_up clamp_enable cb ground_enable ground_enable sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, so the pull-down sets the trip near 0.4 V
+xenable_up clamp_enable cb enable_supply ground_enable sg13_lv_pmos w=0.15u l=1u ng=1 $ weak, so the pull-down sets the trip near 0.4 V
 xenable_upper clamp_enable cb enable_middle VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ holds the clamp off while the island is high
 xenable_lower enable_middle cb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ stacked: leaks little with VDDA across it in hold
+* power-down opens the clamp
+xenable_supply enable_supply PD ground_enable ground_enable sg13_lv_pmos w=0.15u l=0.5u ng=1 $ off in power-down: long channel leaks least
+xenable_off clamp_enable PD VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: leaks least off
 
 * boost capacitor and its bottom plate
 xboost ct cb cap_cmim w=16.3u l=16.3u $ 410 fF, about eight times the load on ct and the gate
@@ -126,5 +147,6 @@ xwire_middle switch_middle VSSA cparasitic c=1f
 xwire_clamp clamp_middle VSSA cparasitic c=0.3f
 xwire_clamp_enable clamp_enable VSSA cparasitic c=0.5f
 xwire_enable_middle enable_middle VSSA cparasitic c=1f
+xwire_enable_supply enable_supply VSSA cparasitic c=0.3f
 
 .ends bootstrap_switch
