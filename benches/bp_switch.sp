@@ -67,7 +67,7 @@ vin  in_s 0 {vmc}
 rin  in_s in  1k
 vtop_mc top_mc_s 0 {vmc}
 rtop_mc top_mc_s top_mc 50
-xsample in top sample top_mc top_dd 0 bootstrap_switch
+xsample in top sample 0 top_mc top_dd 0 bootstrap_switch
 xpar_top top 0 cparasitic c=10f
 
 * ---- Bit 8 with its 8 Cu ----------------------------------------------------

@@ -124,8 +124,8 @@ rinn in_s inn 1k
 
 * ---- Sampling switches, array and comparator ----------------------------------
 
-xsw_p inp topp sample vmc vdda 0 bootstrap_switch
-xsw_n inn topn sample vmc vdda 0 bootstrap_switch
+xsw_p inp topp sample 0 vmc vdda 0 bootstrap_switch
+xsw_n inn topn sample 0 vmc vdda 0 bootstrap_switch
 xpar_sample sample 0 cparasitic c=10f
 
 xdac topp topn vlp vln

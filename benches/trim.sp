@@ -54,8 +54,8 @@ rt0 t0_s trim0 50
 * Sampling switches, both inputs at VMC through 1 kOhm
 rinp vmc_s vinp 1k
 rinn vmc_s vinn 1k
-xswp vinp topp sample vmc vdda 0 bootstrap_switch
-xswn vinn topn sample vmc vdda 0 bootstrap_switch
+xswp vinp topp sample 0 vmc vdda 0 bootstrap_switch
+xswn vinn topn sample 0 vmc vdda 0 bootstrap_switch
 
 * Comparator in reset, loaded as the logic loads it
 vddd  vddd_s 0 {vddd}
