@@ -29,30 +29,37 @@ xdac topp topn vlp vln
 * Bit 8 carries 8 Cu and must settle 256 LSB within the low half-period. At
 * ss, 1.08 V and 0 C the VMC NMOS has only about 0.1 V of overdrive (44 kOhm
 * um), so its gate is 2 um; the reference switches have full overdrive and
-* need far less. Lower MSB bits scale down to the minimum. The LSB-segment
-* VMC gates are sized for their load while VL returns to VMC during
-* sampling, not for their weight in conversion: each settles its own units
-* within about 19 ns at ss, 1.08 V, 0 C.
-xbp_p8 bp8 up8 dn8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
-xbp_n8 bn8 dn8 up8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
-xbp_p7 bp7 up7 dn7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
-xbp_n7 bn7 dn7 up7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
-xbp_p6 bp6 up6 dn6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
-xbp_n6 bn6 dn6 up6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
-xbp_p5 bp5 up5 dn5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_n5 bn5 dn5 up5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_p4 bp4 up4 dn4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
-xbp_n4 bn4 dn4 up4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
-xbp_p3 bp3 up3 dn3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
-xbp_n3 bn3 dn3 up3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
-xbp_p2 bp2 up2 dn2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_n2 bn2 dn2 up2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_p1 bp1 up1 dn1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_n1 bn1 dn1 up1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+* need far less. The LSB-segment VMC gates are sized for their load while VL
+* returns to VMC during sampling, not for their weight in conversion: each
+* settles its own units within about 19 ns at ss, 1.08 V, 0 C.
+*
+* A small VMC gate also has a large threshold sigma, 3.9 mV um over the root
+* of its area, and 4 sigma of a 0.3 um gate takes 79 mV of that 0.1 V. Every
+* VMC gate must pull its plate back within the half period after the top
+* plate's kick with its device 4 sigma slow (design review, finding R19), so
+* bits 5 and 6 are wider than their weight alone needs. Residues below are
+* from the vmc_settle bench at ss_cold (signoff sim, schematic switches on
+* the extracted array).
+xbp_p8 bp8 up8 dn8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u   $ 8 Cu back from a reference within the half period
+xbp_n8 bn8 dn8 up8 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u   $ as xbp_p8
+xbp_p7 bp7 up7 dn7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u   $ 4 sigma slow leaves 0.016 LSB
+xbp_n7 bn7 dn7 up7 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u   $ as xbp_p7
+xbp_p6 bp6 up6 dn6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u $ 4 sigma slow leaves 0.001 LSB, 0.23 at 0.5 um
+xbp_n6 bn6 dn6 up6 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u $ as xbp_p6
+xbp_p5 bp5 up5 dn5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u $ 4 sigma slow leaves 0.007 LSB, 0.30 at 0.3 um
+xbp_n5 bn5 dn5 up5 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u $ as xbp_p5
+xbp_p4 bp4 up4 dn4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u $ VL reset while sampling
+xbp_n4 bn4 dn4 up4 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u $ as xbp_p4
+xbp_p3 bp3 up3 dn3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u $ VL reset while sampling
+xbp_n3 bn3 dn3 up3 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u $ as xbp_p3
+xbp_p2 bp2 up2 dn2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u $ VL reset while sampling; 4 sigma slow leaves 0.017 LSB
+xbp_n2 bn2 dn2 up2 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u $ as xbp_p2
+xbp_p1 bp1 up1 dn1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u $ VL reset while sampling
+xbp_n1 bn1 dn1 up1 VREFP VREFN VMC VDDA VSSA bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u $ as xbp_p1
 
 * Dummies, one-sided after b1
-xdm_p bpd dmp VREFN VMC VDDA VSSA dummy_switch
-xdm_n bnd dmn VREFN VMC VDDA VSSA dummy_switch
+xdm_p bpd dmp VREFN VMC VDDA VSSA dummy_switch wmc=0.3u $ as the 1-unit LSB bit; 4 sigma slow leaves 0.003 LSB
+xdm_n bnd dmn VREFN VMC VDDA VSSA dummy_switch wmc=0.3u $ as xdm_p
 
 * ---- LSB-node resets and trim -----------------------------------------------
 

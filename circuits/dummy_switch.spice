@@ -6,9 +6,11 @@
 * The dummy of the higher side alone steps from VMC to VREFN after b1, the
 * one-sided 1 LSB step of the tenth comparison. VMC closes only after the
 * VREFN gate has let go (refn_b high), and VREFN only after vmc_on has fallen,
-* so break-before-make holds in both directions.
+* so break-before-make holds in both directions. The VMC gate width wmc is
+* set at the top level, beside the bits' VMC gates.
 
 .subckt dummy_switch BOT TOREFN VREFN VMC VDDA VSSA
++ wmc=0.3u
 
 * Input buffer
 xdown_p  down_b   TOREFN VDDA     VDDA sg13_lv_pmos w=0.15u l=0.13u $ on in power-down
@@ -35,10 +37,10 @@ xrefnb_p  refn_b    refn VDDA      VDDA sg13_lv_pmos w=0.15u l=0.13u $ on in pow
 xrefnb_n1 refn_b    refn refnb_mid VSSA sg13_lv_nmos w=0.15u l=0.13u $ stacked pair
 xrefnb_n2 refnb_mid refn VSSA      VSSA sg13_lv_nmos w=0.15u l=0.13u $ stacked pair
 
-* Switches, sized as the 1-unit LSB bit
+* Switches
 xsw_refn BOT refn    VREFN VSSA sg13_lv_nmos w=0.15u l=0.13u $ minimum
-xsw_vmcn BOT vmc_on  VMC   VSSA sg13_lv_nmos w=0.3u  l=0.13u $ as the 1-unit LSB bit
-xsw_vmcp BOT vmc_off VMC   VDDA sg13_lv_pmos w=0.3u  l=0.13u $ as the 1-unit LSB bit
+xsw_vmcn BOT vmc_on  VMC   VSSA sg13_lv_nmos w={wmc} l=0.13u $ settles the dummy's 1 unit 4 sigma slow
+xsw_vmcp BOT vmc_off VMC   VDDA sg13_lv_pmos w={wmc} l=0.13u $ as wide as the NMOS
 
 * Wire loads
 xpar_down down_b    VSSA cparasitic c=0.5f
