@@ -143,10 +143,10 @@ xbp_p8 bp8 up8 dn8 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=
 xbp_n8 bn8 dn8 up8 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
 xbp_p7 bp7 up7 dn7 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
 xbp_n7 bn7 dn7 up7 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
-xbp_p6 bp6 up6 dn6 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
-xbp_n6 bn6 dn6 up6 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
-xbp_p5 bp5 up5 dn5 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbp_n5 bn5 dn5 up5 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbp_p6 bp6 up6 dn6 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u
+xbp_n6 bn6 dn6 up6 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u
+xbp_p5 bp5 up5 dn5 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbp_n5 bn5 dn5 up5 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
 xbp_p4 bp4 up4 dn4 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
 xbp_n4 bn4 dn4 up4 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
 xbp_p3 bp3 up3 dn3 vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u

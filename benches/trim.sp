@@ -75,10 +75,10 @@ xbpp8 bp8 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc
 xbpn8 bn8 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
 xbpp7 bp7 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
 xbpn7 bn7 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
-xbpp6 bp6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
-xbpn6 bn6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
-xbpp5 bp5 up5  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
-xbpn5 bn5 zero up5  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpp6 bp6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u
+xbpn6 bn6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u
+xbpp5 bp5 up5  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbpn5 bn5 zero up5  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
 
 * LSB segment steps down
 xbpp4 bp4 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u

@@ -112,6 +112,87 @@ in all ten and the residual 0.0043 to 0.0686 LSB against 0.25 LSB. The
 sixteen runs go in parallel, so the ten samples took 12.8 minutes of wall
 time and 89 CPU minutes.
 
+1.7 Where the CPU time goes
+---------------------------
+
+The converter holds about 870 transistors: 560 in the sixteen bottom-plate
+switches, 80 in the two trim banks, 80 in the twenty control buffers, 50 in
+the sampling switches, 40 in the dummy switches, 26 each in the comparator
+and the LSB resets and 8 in the comparator's load cells. ngspice's own
+account of the timing bench at tt (rusage, build/work/timing_side, before
+the control buffers) gives 87 to 89 % of the CPU time to evaluating the
+devices and 1.4 % to solving the matrix, so the device count and the
+number of Newton iterations set the cost, not the solver. Each conversion
+takes 3985 time points and 3.3 iterations a point, and 22 % of the points
+are rejected. 86 % of the points lie within 17 ns after a clock edge: the
+comparator decision after the rising edge, and the bottom-plate switches'
+break-before-make chains and the DAC step after the falling edge. ngspice
+also lowers trtol from 7 to 1 for the whole circuit whenever an XSPICE
+device is present, so the converter runs its time steps seven times
+tighter than any block bench.
+
+The attempts below ran the timing bench's deck at tt side by side with
+today's deck at the same load (folders /tmp/var, outside the project), and
+each is compared as a ratio of CPU seconds. Today's deck took 606 CPU s
+for its 4.46 conversions, with the codes 882, 353, 538 and 62.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 42
+
+   * - Change
+     - CPU
+     - Points
+     - Result
+   * - trtol back at 7 (set xtrtol=7)
+     - 0.65
+     - 0.56
+     - Codes 881, 353, 538, 63, within 1 LSB. With the control buffers the
+       Gear run stopped with "timestep too small" 7 ns after a SAMPLE rise,
+       as the sampling switch's latch turned on, and its rerun at reltol
+       5e-5 took as long as today's deck; trtol 3 stopped at the same
+       place on today's deck. Not kept.
+   * - reltol 1e-3 with cshunt 1e-16
+     - 0.58
+     - 0.50
+     - Codes 882, 352, 539, 62: two codes move by 1 LSB. Not kept, since
+       the looser tolerance moves decisions at the level of an LSB.
+   * - trtol 7 with reltol 1e-3 and cshunt 1e-16
+     - 0.35
+     - 0.28
+     - Codes 883, 352, 542, 63: one code moves by 4 LSB. Not kept.
+
+The trapezoidal method with trtol 7 took 0.51 of the CPU time and moved
+two codes by 2 LSB, trtol 2 took 0.82 of it, and the KLU solver failed the
+operating point at reltol 1e-4. No attempt halved the cost without moving
+the codes, so the converter keeps its tolerances, and the cost stays open
+in signoff/pending with these figures. The control buffers of finding R24
+add 80 transistors and about 13 % more time points a conversion (4491
+against 3985, build/work/timing_r24).
+
+Each runner now starts a fixed number of ngspice processes: the sine four,
+the twelve-conversion bench and the trim bench two for each corner or
+sample, the wake and timing benches one, and make check runs four benches
+at a time (signoff run -j 4), so that the whole run holds about one
+process a core on 8 cores where it reached 52 before.
+
+1.8 Top-plate wiring imbalance
+------------------------------
+
+The extracted array puts 13.7 fF of wiring to ground on TOPP and 20.6 fF on
+TOPN (array_bridge bench, build/work/array_r22), so the N side's top plate
+carries about 0.6 % more capacitance. The top plates sample the pins
+directly, and a DAC step moves the two sides by equal and opposite charges,
+so each side's step is divided by its own capacitance. The differential
+step is therefore scaled by a common factor, a gain change that is the same
+for every code, and the common mode of the two plates moves by about 0.3 %
+of the differential DAC voltage, at most about 1.5 mV in a conversion. The
+comparator's input pair sees that as a common-mode shift far inside its
+range, so the placement stays as it is. The estimated route loads at the
+top level are 4 fF on each top plate, 2 fF on each VL and 3 fF on each bit
+line, about 40 um of top metal, 20 um and 30 um of lower metal from the
+array's edge to the blocks beside it.
+
 2. Capacitor array and trim
 ===========================
 

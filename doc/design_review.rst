@@ -305,3 +305,105 @@ that covers it now.
      - Minor
      - None yet; the error is a seventh of the 0.25 LSB target.
      - The bootstrap bench at every corner.
+
+6. Review of the drawn array and the T-switch
+=============================================
+
+The converter with the drawn, extracted array and the T-switch was reviewed
+by reading every netlist, the logic, the benches and the pending list, by a
+clean-clone run of .ci/run, by operating points of one sampling switch in
+hold at ff_hot over the pin range, by a transient of one DAC side with a
+floating top plate and shifted VMC-gate thresholds at ss_cold, and by
+whole-converter runs on inputs that no bench uses. The table below gives
+each finding with its failing case, its severity, the fix, and the test or
+run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - In hold and power-down the middle clamp held switch_middle at VMC,
+       so the 12 um input device sat between its pin and VMC: 45.4 nA from
+       VMC a switch at ff_hot with the pin at -0.05 V, about 128 nA in all
+       with both pins there, over the 100 nA limit. The wake bench held its
+       pins near VMC and could not see it.
+     - Serious
+     - The sampling switch takes PD. In power-down PD cuts the clamp
+       detector's pull-up and holds clamp_enable at VSSA, so the clamp is
+       open and switch_middle follows the pin through the input device's
+       leak; no device is in series with switch_middle.
+     - The wake bench reads the power-down current with the pins at
+       (-0.05, -0.05), (0, 0), (0, 1.0) V and near VMC, and pd_current_na
+       is the worst (CI). The bootstrap_hold bench has a power-down case
+       with the pin at each level.
+   * - R19
+     - At ss_cold the VMC NMOS has about 0.1 V of overdrive, so a VMC gate
+       whose threshold is a few sigma high leaves its bit unsettled after a
+       large step with the top plate floating: 0.36 LSB a side at 79 mV of
+       shift on bit 5's 0.3 um gate.
+     - Serious
+     - VMC_SIZING_FIX
+     - The vmc_settle bench (one DAC side with a floating top plate, each
+       VMC gate in turn 4 sigma slow) and its own row vmc_settle, at most
+       0.05 LSB at every corner (CI).
+   * - R20
+     - The over-range case converted +-1.2 V, one pin at -0.10 V beyond the
+       stated range, and no row held over_range_misses.
+     - Minor
+     - The case converts +-1.1 V (pins at -0.05 and 1.05 V), and the own
+       row over_range holds over_range_misses at 0.
+     - The twelve-conversion bench at every corner (CI).
+   * - R21
+     - No route loads at the top level, while the full scale falls by about
+       0.85 mV a fF on the top plates; TOPN carries 7 fF more array wiring
+       than TOPP.
+     - Minor
+     - Estimated route loads: 4 fF on each top plate, 2 fF on each VL and
+       3 fF on each bit line, until the core is drawn. The imbalance moves
+       the top plates' common mode by at most about 1.5 mV in a conversion
+       and adds no error between codes (design notes, section 1.8).
+     - The twelve-conversion bench prints full_scale_v beside the 0.96 V
+       that the budget of finding R2 allows (CI).
+   * - R22
+     - The array bench loaded each top plate with one 3 um NMOS, not the
+       T-switch's 4 um output device.
+     - Minor
+     - The bench loads each top plate with a 4 um two-finger NMOS whose far
+       side sits at VMC, as the output device's middle node does in hold.
+     - The array_bridge row: 0.080, 0.002 and 0.178 LSB at tt, ss_cold and
+       ff_hot, the same as before (signoff sim of signoff/cdac_array.toml,
+       build/work/array_r22, extracted array).
+   * - R23
+     - The trim procedure read top-plate voltages, which silicon does not
+       show, and the logic has no mode that holds the DAC.
+     - Minor
+     - The trim procedure also works from codes: for each Cc code a ramp
+       histogram gives the mean DNL of the sixteen codes beside the eight
+       b6 thresholds, and the code nearest zero is kept. The datasheet
+       gives the procedure.
+     - pytest cases on synthetic code records (known widths at 575 and
+       576, both signs, a choice among codes, missing and truncated
+       records). The agreement of both paths on one converter with
+       mismatch waits for the model (signoff/pending, model_tests).
+   * - R24
+     - The logic's outputs entered the analog blocks through ideal XSPICE
+       bridges with 100 ps edges, and no VDDD current was drawn for them.
+     - Minor
+     - Kit buffer cells at transistor level on VDDD drive SAMPLE
+       (sg13g2_buf_2), CMPCLK, the sixteen UP and DN lines and both dummy
+       lines (sg13g2_buf_1).
+     - The timing bench prints the SAMPLE edges: SAMPLE_EDGES.
+   * - R25
+     - One conversion cost 62 CPU s idle and 91 under load, and the
+       clean-clone .ci/run took 55 minutes with every runner starting up
+       to one ngspice process a core (52 on 8 cores).
+     - Minor
+     - COST_FIX
+     - The timing bench's CPU seconds, time points and device share, and
+       the clean-clone CI wall time (design notes, sections 1.7 and 6).

@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "bogbean_sar.spice"
 DECK = ROOT / "benches" / "vmc_settle.sp"
+DAC_BENCHES = [ROOT / "benches" / "lsb_reset.sp", ROOT / "benches" / "trim.sp"]
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 CELLS = ["8", "7", "6", "5", "4", "3", "2", "1", "d"]
@@ -45,7 +46,7 @@ def switch_widths(path, side):
             for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
                 params[name.lower()] = text
     widths = {}
-    pattern = re.compile(rf"^(xbp_{side}(\d)|xdm_{side})\s", re.IGNORECASE)
+    pattern = re.compile(rf"^(xbp_?{side}(\d)|xdm_?{side})\s", re.IGNORECASE)
     for line in lines:
         match = pattern.match(line)
         if not match:
@@ -79,3 +80,11 @@ def test_both_sides_of_the_top_level_match():
 def test_every_vmc_width_is_given():
     for widths in switch_widths(TOP, "p").values():
         assert "wmc" in widths
+
+
+def test_other_dac_benches_hold_the_top_level_bit_widths():
+    top = switch_widths(TOP, "p")
+    for path in DAC_BENCHES:
+        deck = switch_widths(path, "p")
+        for cell in CELLS[:-1]:
+            assert deck[cell] == top[cell], (path.name, cell)
