@@ -85,9 +85,11 @@ VDDD = 1.08 V a logic high would leave the first PMOS of every such gate
 
 Each input pin must stay within -0.05 V to VDDA. A differential input
 beyond full scale, within that pin range, converts to code 1023 or 0 with
-no fold-back. In hold and in power-down the input device of each sampling
-switch sits between its pin and VMC: with the pins at 0 and 1.0 V the pair
-draws about 10.8 nA from VMC at ff_hot (bootstrap_hold bench, schematic).
+no fold-back. In hold the input device of each sampling switch sits
+between its pin and VMC: with the pins at 0 and 1.0 V the pair draws about
+10.8 nA from VMC at ff_hot (bootstrap_hold bench, schematic). In power-down
+the sampling switches open that path, so the pins may rest anywhere in
+their range.
 
 3. Operation
 ============
@@ -134,6 +136,23 @@ smallest in magnitude. The procedure never reads a code width at an odd
 multiple of 32, which carries only 1/31 of the bridge error. The nominal code is 8. Figure
 3 shows DNL_b against the code for every mismatch sample of the trim bench.
 
+The DAC steps are read in simulation. On silicon the same code is chosen
+from output codes. For each of the 16 TRIM[3:0] settings, a slow ramp of
+flat density is converted that runs slightly past both ends of the input
+range, so that codes 0 and 1023 both appear. The code histogram, with codes
+0 and 1023 left out, gives each code's width against the mean width. The
+figure of a setting is the mean DNL of the 16 codes beside the eight b6
+thresholds, 64k - 1 and 64k for odd k (63 and 64, 191 and 192, up to 959
+and 960), and the setting whose figure lies nearest zero is kept. Where the
+codes beside the thresholds never appear, the bridge DNL of that setting is
+-1 LSB or below and the setting is not kept; only a run of settings from
+TRIM = 0 can do that. A record needs at least four codes a code width on
+average. With the noise budget of 0.21 LSB rms the figure's spread is about
+0.086 / sqrt(M) LSB for M codes a width, so about 10 000 codes a setting
+(50 ms at 200 kS/s) hold it within 0.03 LSB, an eighth of a trim step. This
+spread is an estimate from counting statistics, checked on synthetic ramp
+records in Python with fixed seeds, not a measurement of silicon.
+
 Capacitor errors in this datasheet are taken after trim. The comparator
 offset is not trimmed.
 
@@ -143,9 +162,11 @@ offset is not trimmed.
 PD high resets the logic at once. SAMPLE and the comparator clock go low,
 every bottom plate, dummy and VL node returns to VMC, the bootstrap
 capacitors stay charged and the comparator stays in reset. No block draws
-static current, so the power-down current is leakage. The power-down
-figure below is taken with the pins near VMC; pins at the ends of the range
-add the VMC current of section 2. The top plates are held only by the off
+static current, so the power-down current is leakage. The sampling
+switches also open the clamp of their middle node, so no path joins an
+input pin to VMC or a supply, and the power-down figure below is the worst
+of four pin conditions: both pins at -0.05 V, both at 0 V, one at 0 V and
+one at 1.0 V, and both near VMC. The top plates are held only by the off
 sampling switches and follow the input slowly. On
 release a two-flop synchroniser passes PD to the sequencer on rising CLK
 edges, and the next falling edge opens the first sampling phase, 1.5 to 2.5

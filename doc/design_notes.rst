@@ -445,6 +445,64 @@ the pair adds 2.4 fF to Cc. Open trim plates floated 0.25 to 0.5 V away
 from VL. They now return to VL through a minimum transmission gate and stay
 within 0.001 mV of VL once the DAC settles.
 
+3.8 Sampling switch in power-down
+---------------------------------
+
+In hold and power-down the T-switch's middle clamp held switch_middle at
+VMC, so with a pin below ground the 12 um input device drew current from
+VMC: 48.6 nA a switch at ff_hot with the pin at -0.05 V (bootstrap_hold
+bench with its power-down case on the previous cell, signoff sim at
+ff_hot, schematic). A first fix put an NMOS gated by an inverted PD in
+series with the clamp, but that device had its gate at VDDA while
+switch_middle fell about 0.05 V below a pin at -0.05 V at turn-off, and the
+bootstrap bench at tt read 1.298 V across it. PD now cuts the clamp
+detector's pull-up and holds clamp_enable at VSSA, so the clamp is open in
+power-down with nothing in series with switch_middle, which then follows
+the pin through the input device's leak. The same run on the new cell reads
+0.75 nA from VMC at -0.05 V and at most 0.25 nA at 0, 1.0 and 0.66 V, with
+2.72 nA from VDDA and at most 1.32 V across any device. The clamp closes
+within 20 ns of the release. The bootstrap bench at tt, ss_cold and ff_hot
+reads the same tracking error, Ron, feedthrough and device voltages as
+before, with 0.31 nA more hold current a switch at ff_hot, the leak of the
+new pull-down while PD is low. In the converter the wake bench at ff_hot
+(signoff sim, build/work/wake_ff, extracted array) reads 39.1 nA with both
+pins at -0.05 V, 33.6 nA with both at 0 V, 34.3 nA with the pins at 0 and
+1.0 V and 34.6 nA near VMC, against about 128 nA with both pins at -0.05 V
+before.
+
+3.9 VMC gates under threshold mismatch
+--------------------------------------
+
+A VMC gate pulls its bottom plate back to VMC after the top plate's kick
+with only about 0.1 V of overdrive at ss_cold, and a small gate also has a
+large threshold sigma: the kit gives 3.9 mV um, so 4 sigma of a 0.3 um gate
+is 79 mV. The vmc_settle bench steps bit 8 of one DAC side with the top
+plate floating and lowers one switch cell's VDDA at a time by 4 sigma of its
+VMC NMOS, which lowers that gate's drive by the same amount. With the
+previous widths the worst residue half a period after the step was 0.297
+LSB at ss_cold, from bit 5 (0.3 um), and 0.227 LSB from bit 6 (0.5 um),
+while tt and ff_hot read under 0.001 LSB. Bit 5's VMC gates are now 0.5 um
+and bit 6's 0.8 um, and the worst residue is 0.017 LSB at ss_cold (bit 2),
+2.3e-5 LSB at tt and 7.7e-4 LSB at ff_hot (signoff sim of vmc_settle at
+each corner, schematic switches on the extracted array). The row is met,
+so the model needs no settling term. A second size, 0.6 and 1 um, left
+0.0004 LSB in a reduced deck at ss_cold and was not kept, since the first
+already meets the row with margin. The bottom-plate plate read from the
+waveform at ss_cold agrees with each figure (bit 5 at 9.29 mV before,
+bit 2 at -4.30 mV after).
+
+3.10 Control buffers
+--------------------
+
+The logic's outputs reached the switch cells through ideal bridges with
+100 ps edges. Kit buffers at transistor level on VDDD now sit between the
+bridges and every analog input the logic drives: sg13g2_buf_2 on SAMPLE,
+which carries both sampling switches, both LSB resets and about 10 fF of
+wire, and sg13g2_buf_1 on CMPCLK, the sixteen UP and DN lines and both
+dummy lines, each of which drives one or two small input inverters. The
+timing bench reads the SAMPLE edges at the switches, 10 to 90 % of VDDD:
+SAMPLE_EDGE_FIGURES.
+
 4. Crossings
 ============
 

@@ -289,9 +289,10 @@ that covers it now.
        VMC at ff_hot; the wake bench's pins sit near VMC and do not show
        it.
      - Minor
-     - None: with the 37.7 nA of the wake bench it stays under the 50 nA
-       design target and the 100 nA limit. The datasheet states it.
-     - The bootstrap_hold bench prints hold_vmc_current_na.
+     - In hold none, since the clamp is what stops the hold leak. In
+       power-down the clamp now opens (finding R18, section 6).
+     - The bootstrap_hold bench prints hold_vmc_current_na, and the wake
+       bench the power-down current at four pin conditions.
    * - T4
      - Until the first DAC step the top plates stand at the pin levels, and
        a plate near 0 V leaks through the output device (finding R9).
@@ -348,7 +349,11 @@ run that covers it now.
        large step with the top plate floating: 0.36 LSB a side at 79 mV of
        shift on bit 5's 0.3 um gate.
      - Serious
-     - VMC_SIZING_FIX
+     - Bit 5's VMC gates are 0.5 um and bit 6's 0.8 um (0.3 and 0.5 um
+       before), on both sides. With each VMC gate in turn 4 sigma slow
+       (the kit's 3.9 mV um) the worst residue is 0.017 LSB at ss_cold
+       (bit 2), against 0.297 LSB before (bit 5); the model needs no
+       settling term.
      - The vmc_settle bench (one DAC side with a floating top plate, each
        VMC gate in turn 4 sigma slow) and its own row vmc_settle, at most
        0.05 LSB at every corner (CI).
@@ -404,6 +409,10 @@ run that covers it now.
        clean-clone .ci/run took 55 minutes with every runner starting up
        to one ngspice process a core (52 on 8 cores).
      - Minor
-     - COST_FIX
+     - Open. The time goes to device evaluation at the clock edges (design
+       notes, section 1.7); three recorded attempts on the tolerances
+       either stopped on a timestep or moved codes, so none is kept and the
+       cost stays in signoff/pending. Each runner now starts a fixed number
+       of ngspice processes and make check runs four benches at a time.
      - The timing bench's CPU seconds, time points and device share, and
        the clean-clone CI wall time (design notes, sections 1.7 and 6).
