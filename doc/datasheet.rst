@@ -359,5 +359,6 @@ signoff/pending with their reasons.
      - Stopped in hold by the T-switch (at most 0.0011 LSB in five mismatch
        samples at ff_hot); before the first DAC step a plate near 0 V still
        leaks 0.65 to 1.06 LSB at ff_hot with the pins at 0 and 1.0 V.
-   * - Whole-converter mismatch records (design review R8 and R9)
-     - Partly run: the samples that ran are in the design notes.
+   * - CPU cost of the whole converter (design review R25)
+     - Not halved: three recorded attempts on the simulator's tolerances
+       either stopped on a timestep or moved codes, and none is kept.

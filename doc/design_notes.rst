@@ -167,8 +167,17 @@ two codes by 2 LSB, trtol 2 took 0.82 of it, and the KLU solver failed the
 operating point at reltol 1e-4. No attempt halved the cost without moving
 the codes, so the converter keeps its tolerances, and the cost stays open
 in signoff/pending with these figures. The control buffers of finding R24
-add 80 transistors and about 13 % more time points a conversion (4491
-against 3985, build/work/timing_r24).
+add 80 transistors and about 13 % more time points a conversion (4495
+against 3985). With them, the route loads, the wider VMC gates and the
+power-down input of the sampling switch, the timing bench at tt took 149.8
+CPU seconds a conversion against 117.5 for the previous design, run within
+the same half hour (build/work/timing_final here and the same bench on the
+previous commit); the second run shared the cores with the clean-clone CI
+run for its last minutes, so the ratio of 1.27 is an upper bound, and the
+ratio of time points is 1.13. At ss_cold the Gear run stopped with
+"timestep too small" 11 ns after a SAMPLE rise, at the sampling switch's
+turn-on, as trtol 7 had done at tt, and its rerun at reltol 5e-5 converted;
+the cause within the switch's latch was not found.
 
 Each runner now starts a fixed number of ngspice processes: the sine four,
 the twelve-conversion bench and the trim bench two for each corner or
@@ -501,7 +510,11 @@ which carries both sampling switches, both LSB resets and about 10 fF of
 wire, and sg13g2_buf_1 on CMPCLK, the sixteen UP and DN lines and both
 dummy lines, each of which drives one or two small input inverters. The
 timing bench reads the SAMPLE edges at the switches, 10 to 90 % of VDDD:
-SAMPLE_EDGE_FIGURES.
+75 ps rising and 57 ps falling at tt, and 107 and 85 ps at ss_cold (signoff
+sim of the timing bench, build/work/timing_final, extracted array). The
+codes of its four conversions are 883, 352, 538 and 61 at tt and 882, 353,
+538 and 62 at ss_cold, against 882, 353, 538 and 62 at tt before the
+buffers, the route loads and the wider VMC gates.
 
 4. Crossings
 ============

@@ -403,7 +403,9 @@ run that covers it now.
      - Kit buffer cells at transistor level on VDDD drive SAMPLE
        (sg13g2_buf_2), CMPCLK, the sixteen UP and DN lines and both dummy
        lines (sg13g2_buf_1).
-     - The timing bench prints the SAMPLE edges: SAMPLE_EDGES.
+     - The timing bench prints the SAMPLE edges, 10 to 90 % of VDDD: 75 ps
+       rising and 57 ps falling at tt, 107 and 85 ps at ss_cold (signoff
+       sim, build/work/timing_final, extracted array).
    * - R25
      - One conversion cost 62 CPU s idle and 91 under load, and the
        clean-clone .ci/run took 55 minutes with every runner starting up

@@ -75,7 +75,8 @@ sine at tt, printing the SNDR, the analog power and the 64 codes. `make
 check` builds everything from source, lints and tests the logic, runs
 pytest, runs `signoff run` on signoff/cdac_array.toml (the drawn array: DRC,
 LVS, extraction and its row) and on signoff/bogbean_sar.toml (the
-converter), and prints signoff/pending. `.ci/run` installs what the checks
+converter, four benches at a time, each runner holding a fixed number of
+ngspice processes), and prints signoff/pending. `.ci/run` installs what the checks
 use and calls `make check`.
 
 Records outside CI are make targets: `make timing` runs the four-conversion
