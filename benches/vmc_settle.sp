@@ -123,8 +123,8 @@ rt0 t0_s trim0 50
 * Both inputs at VMC through 1 kOhm
 rinp vmc_s vinp 1k
 rinn vmc_s vinn 1k
-xsw_p vinp topp sample vmc vdda 0 bootstrap_switch
-xsw_n vinn topn sample vmc vdda 0 bootstrap_switch
+xsw_p vinp topp sample pd vmc vdda 0 bootstrap_switch
+xsw_n vinn topn sample pd vmc vdda 0 bootstrap_switch
 
 * In reset, loaded as the logic loads it
 xcmp topp topn cmpclk outp outn vdda 0 comparator

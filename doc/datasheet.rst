@@ -120,9 +120,10 @@ one CLK period after the change, and never on the edge where both move.
 
 The top plates are sampled with their parasitic capacitance, while the DAC
 steps are divided by it, so the full scale is 1.0 V x 16 Cu / (15 Cu +
-15/16 Ca + Cpt). With the extracted array the full scale is 0.967 V at tt,
-0.970 V at ss_cold and 0.965 V at ff_hot, from the offset and gain fit of
-the twelve-conversion bench (signoff run of .ci/run, extracted array). Inputs beyond it clip to 0 or 1023.
+15/16 Ca + Cpt). With the extracted array and the estimated route loads
+the full scale is 0.965 V at tt, 0.967 V at ss_cold and 0.963 V at ff_hot,
+from the offset and gain fit of the twelve-conversion bench (signoff run of
+.ci/run, extracted array). Inputs beyond it clip to 0 or 1023.
 
 3.3 Trim
 --------
@@ -179,8 +180,9 @@ The table below gives each figure of the specification with its limit,
 the figure measured and the run that made it. Every transistor figure
 comes from the schematic switches, comparator and kit cells with the
 drawn array extracted (capacitance only). The figures named "signoff run
-of .ci/run" come from the clean-clone run of .ci/run with the T-switch
-(design notes, section 6); the array's own row comes from the signoff run
+of .ci/run" come from the clean-clone run of .ci/run with the power-down
+clamp, the wider VMC gates, the control buffers and the route loads (design
+notes, section 6); the array's own row comes from the signoff run
 of its configuration in the same CI run. Rows whose bench is not built yet are listed in section
 6.
 
@@ -195,26 +197,26 @@ of its configuration in the same CI run. Rows whose bench is not built yet are l
      - Run (extracted array)
    * - SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
      - at least 54 dB
-     - 60.25 dB
+     - 60.44 dB
      - tt
      - signoff run of .ci/run, sine
-   * - Analog power at 200 kS/s (VDDA 0.325, VREFP 0.171, VREFN 0, VMC 0.004 uW)
+   * - Analog power at 200 kS/s (VDDA 0.327, VREFP 0.173, VREFN 0, VMC 0.004 uW)
      - at most 3 uW
-     - 0.500 uW
+     - 0.504 uW
      - tt
      - signoff run of .ci/run, sine
    * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
      - at most 2 LSB
-     - 0.30 / 0.43 / 0.52 LSB
+     - 0.43 / 0.42 / 0.00 LSB
      - tt / ss_cold / ff_hot
      - signoff run of .ci/run, twelve
    * - Full scale from the same fit
-     - none
-     - 0.969 / 0.971 / 0.967 V
+     - 0.96 V budgeted
+     - 0.965 / 0.967 / 0.963 V
      - tt / ss_cold / ff_hot
      - signoff run of .ci/run, twelve
-   * - +1.2 V and -1.2 V about VMC, codes
-     - 1023 and 0
+   * - +1.1 V and -1.1 V about VMC (pins at -0.05 and 1.05 V), codes
+     - 1023 and 0 (own row)
      - 1023 and 0
      - all three
      - signoff run of .ci/run, twelve
@@ -225,17 +227,17 @@ of its configuration in the same CI run. Rows whose bench is not built yet are l
      - signoff run of signoff/cdac_array.toml in .ci/run
    * - Bridge residual at the kept trim code, ten mismatch samples
      - at most 0.25 LSB
-     - 0.071 LSB (0.019 to 0.071; code 8 in all)
+     - 0.047 LSB (0.0003 to 0.047; code 8 in all)
      - ss_cold
      - signoff run of .ci/run, trim
-   * - Power-down current, VDDA, VREFP, VREFN and VMC
+   * - Power-down current, VDDA, VREFP, VREFN and VMC, worst of four pin conditions
      - at most 100 nA
-     - 37.7 nA (tt 2.4, ss_cold 0.7)
+     - 39.2 nA, both pins at -0.05 V (tt 1.8, ss_cold 0.7)
      - ff_hot
      - signoff run of .ci/run, wake
    * - Release of PD to the first SAMPLE rise
      - at most 2 us
-     - 0.794 us
+     - 0.627 us
      - all three
      - signoff run of .ci/run, wake
    * - First code after release against the settled code
@@ -243,6 +245,11 @@ of its configuration in the same CI run. Rows whose bench is not built yet are l
      - 0 LSB
      - all three
      - signoff run of .ci/run, wake
+   * - Residue of a bit with its VMC gate 4 sigma slow, top plate floating
+     - at most 0.05 LSB (own row)
+     - 0.00003 / 0.017 / 0.0008 LSB
+     - tt / ss_cold / ff_hot
+     - signoff sim, build/work/vmc_settle_final (schematic switches)
    * - Charge into VREFN on a bit's return to VMC
      - at most 0.03 fC (own row)
      - 0.006 / 0.001 / 0.009 fC
@@ -259,10 +266,10 @@ of its configuration in the same CI run. Rows whose bench is not built yet are l
      - tt / ss_cold / ff_hot
      - signoff run of .ci/run, comp_noise
 
-The full scale that the extracted array reaches, 0.967 to 0.971 V, agrees
-with the estimate of the plan's design review (finding R2), 1.0 V x 16 Cu /
-(15 Cu + 15/16 Ca + Cpt) = 0.965 V with the extracted top-plate wiring of 23
-to 30 fF and about 8 fF of switch and comparator as Cpt.
+The full scale that the extracted array reaches with the estimated route
+loads of 4 fF on each top plate, 0.963 to 0.967 V, stays above the 0.96 V
+that the top-plate budget of the plan's design review allows (finding R2),
+1.0 V x 16 Cu / (15 Cu + 15/16 Ca + Cpt) with Cpt at most 35 fF.
 
 The comparator noise is a .noise estimate of the preamplifier frozen at
 mid-integration, integrated over the integrator's noise bandwidth, because
@@ -288,17 +295,17 @@ tt from the same sine record (signoff run of .ci/run, extracted array).
      - Sourced
      - Taken back
    * - VREFP
-     - 852.6 fC
-     - 865.1 fC
-     - 12.5 fC
+     - 862.9 fC
+     - 874.6 fC
+     - 11.8 fC
    * - VREFN
-     - -856.1 fC
-     - 21.2 fC
-     - 877.4 fC
+     - -867.9 fC
+     - 21.6 fC
+     - 889.5 fC
    * - VMC
-     - 37.6 fC
-     - 437.1 fC
-     - 399.5 fC
+     - 38.9 fC
+     - 443.5 fC
+     - 404.6 fC
 
 5. Plots
 ========
@@ -307,7 +314,7 @@ Figure 1 is the spectrum of the 64-conversion sine record at tt, figure 2
 the error of the twelve conversions after the offset and gain fit at each
 corner, and figure 3 the bridge DNL by trim code at ss_cold. doc/plots.py
 makes them from the run folder of a signoff run; figures 1 to 3 come from
-the clean-clone run of .ci/run with the T-switch, on the extracted array. Figure 4 is the drawn
+the clean-clone run of .ci/run of section 4, on the extracted array. Figure 4 is the drawn
 array, made from its GDS by layout/cdac_array_png.py.
 
 .. figure:: sine_spectrum.png

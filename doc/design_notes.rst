@@ -924,6 +924,40 @@ previous code in any sample.
 6. Continuous integration
 =========================
 
+The run of .ci/run on a clean clone of the commit with the power-down
+clamp, the wider VMC gates, the control buffers and the route loads, with
+an empty HOME, took 86.7 minutes of wall time (5200 s) on 8 cores, against
+72 minutes for the previous landing's CI run. The timing bench at tt and
+ss_cold shared the cores for its first 10 minutes. signoff/cdac_array.toml
+ended SIGNOFF PASS, with its planted layout fault caught by LVS.
+signoff/bogbean_sar.toml ended SIGNOFF FAIL on two slips of joining the
+branches, both mended after the run. The vmc_settle deck still gave the
+sampling switch its old six ports and gave no value at any corner, and the
+planted circuit fault's patch no longer applied to the dummy switch, whose
+VMC gate had become a parameter. The deck now passes PD to the switches
+and the patch was made again from the present cell. Both were then run
+alone, the vmc_settle bench by signoff sim at the three corners and the
+fault by signoff run with only the faults group (VMC_FAULT_RESULT). Every
+other row that failed is listed in signoff/pending (the model and flow
+rows). The sine record ran as four ngspice processes at a time for 72
+minutes and set the wall time; the whole run held seven to eleven ngspice
+processes where it was sampled, so it was limited by the cores rather
+than by the split. The twelve-conversion bench and the wake bench at
+ss_cold each reran one run after a timestep stop (fallback_runs = 1); no
+other bench needed a rerun.
+
+The figures of that run moved against the previous clean-clone run as
+follows: SNDR at tt 60.25 to 60.44 dB, analog power 0.500 to 0.504 uW,
+twelve conversions 0.30/0.43/0.52 to 0.43/0.42/0.00 LSB
+(tt/ss_cold/ff_hot), full scale 0.969/0.971/0.967 to 0.965/0.967/0.963 V
+with the route loads, the bridge residual over ten samples at most 0.047
+LSB (code 8 in all), and the power-down current at ff_hot 37.7 nA with the
+pins near VMC to 39.2 nA at the worst of the four pin conditions (34.7 nA
+near VMC).
+
+Earlier runs
+------------
+
 The run of .ci/run on a clean clone with an empty HOME, with the T-switch
 and the trim bench as one run a code, took 89.2 minutes of wall time and
 503 CPU minutes on 8 cores. Other runs shared the cores for most of it: the

@@ -416,5 +416,6 @@ run that covers it now.
        either stopped on a timestep or moved codes, so none is kept and the
        cost stays in signoff/pending. Each runner now starts a fixed number
        of ngspice processes and make check runs four benches at a time.
+       The clean-clone .ci/run took 86.7 minutes.
      - The timing bench's CPU seconds, time points and device share, and
        the clean-clone CI wall time (design notes, sections 1.7 and 6).

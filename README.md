@@ -42,23 +42,25 @@ whole-converter bench simulates its C-only extraction.
 
 The table below holds the figure of each row of the specification and of
 the project's own rows. Every transistor figure comes from the schematic
-switches and comparator with the drawn C-DAC array extracted (capacitance
-only). The figures named "signoff run of .ci/run" are from the clean-clone
-run of .ci/run with the T-switch (design notes, section 6); the others are
-from signoff sim runs of each bench at the corners given.
+switches, comparator and kit cells with the drawn C-DAC array extracted
+(capacitance only). The figures named "signoff run of .ci/run" are from the
+clean-clone run of .ci/run with the power-down clamp, the wider VMC gates,
+the control buffers and the route loads (design notes, section 6); the
+others are from signoff sim runs of each bench at the corners given.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 60.25 dB | tt | extracted array | signoff run of .ci/run, sine |
-| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.500 uW | tt | extracted array | signoff run of .ci/run, sine |
-| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.30, 0.43, 0.52 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
-| Full scale from the same fit (design review R2) | none | 0.969, 0.971, 0.967 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
-| Over-range, +-1.2 V about VMC (design review R17) | 1023 and 0 | 1023 and 0 | all three | extracted array | signoff run of .ci/run, twelve |
-| bridge_residual: kept trim code, ten mismatch samples | at most 0.25 LSB | 0.071 LSB (0.019 to 0.071, code 8 in all) | ss_cold | extracted array | signoff run of .ci/run, trim |
-| pd_current: VDDA, VREFP, VREFN and VMC | at most 100 nA | 37.7 nA | ff_hot | extracted array | signoff run of .ci/run, wake |
-| wake_start: release to first SAMPLE rise | at most 2 us | 0.794 us | all three | extracted array | signoff run of .ci/run, wake |
+| main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions | at least 54 dB | 60.44 dB | tt | extracted array | signoff run of .ci/run, sine |
+| analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s | at most 3 uW | 0.504 uW | tt | extracted array | signoff run of .ci/run, sine |
+| twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.43, 0.42, 0.00 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
+| Full scale from the same fit (design review R2 and R21) | 0.96 V budgeted | 0.965, 0.967, 0.963 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
+| over_range (own): +-1.1 V about VMC, codes not clipped | 0 | 0 (1023 and 0) | all three | extracted array | signoff run of .ci/run, twelve |
+| bridge_residual: kept trim code, ten mismatch samples | at most 0.25 LSB | 0.047 LSB (0.0003 to 0.047, code 8 in all) | ss_cold | extracted array | signoff run of .ci/run, trim |
+| pd_current: worst of four pin conditions | at most 100 nA | 39.2 nA (both pins at -0.05 V) | ff_hot | extracted array | signoff run of .ci/run, wake |
+| wake_start: release to first SAMPLE rise | at most 2 us | 0.627 us | all three | extracted array | signoff run of .ci/run, wake |
 | wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | extracted array | signoff run of .ci/run, wake |
 | array_bridge_dnl (own): bridge DNL at trim code 8, array alone | at most 0.25 LSB | 0.178 LSB | ff_hot | extracted array | signoff run, cdac_array |
+| vmc_settle (own): residue with each VMC gate 4 sigma slow | at most 0.05 LSB | 0.017 LSB (tt 0.00003, ff_hot 0.0008) | ss_cold | schematic, array extracted | signoff sim, build/work/vmc_settle_final |
 | bp_return_charge (own): charge into VREFN on a return to VMC | at most 0.03 fC | 0.0089 fC | ff_hot | schematic | signoff run of .ci/run, bp_switch |
 | vl_reset (own): VL from VMC at the end of sampling | at most 0.05 LSB | 0.000016 LSB | ff_hot | schematic, array extracted | signoff run of .ci/run, lsb_reset |
 | comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run of .ci/run, comp_noise |
