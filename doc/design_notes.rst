@@ -936,8 +936,13 @@ sampling switch its old six ports and gave no value at any corner, and the
 planted circuit fault's patch no longer applied to the dummy switch, whose
 VMC gate had become a parameter. The deck now passes PD to the switches
 and the patch was made again from the present cell. Both were then run
-alone, the vmc_settle bench by signoff sim at the three corners and the
-fault by signoff run with only the faults group (VMC_FAULT_RESULT). Every
+alone. The vmc_settle bench (signoff sim at the three corners,
+build/work/vmc_settle_final) reads 0.00003, 0.017 and 0.0008 LSB at tt,
+ss_cold and ff_hot. The patch applies to a copy of the tree, and the
+bp_switch bench on that copy (signoff sim at the three corners) reads
+0.129, 0.076 and 0.198 fC against the 0.03 fC of bp_return_charge, so the
+fault is caught at every corner; signoff's own fault check, which first
+reruns the whole specification, was not run again. Every
 other row that failed is listed in signoff/pending (the model and flow
 rows). The sine record ran as four ngspice processes at a time for 72
 minutes and set the wall time; the whole run held seven to eleven ngspice
