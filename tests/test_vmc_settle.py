@@ -6,6 +6,8 @@
 import re
 from pathlib import Path
 
+from benches.bootstrap_track import spice_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "bogbean_sar.spice"
 DECK = ROOT / "benches" / "vmc_settle.sp"
@@ -23,23 +25,9 @@ def value(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def logical_lines(path):
-    """Lines of a deck with continuations joined and comments dropped."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def switch_widths(path, side):
     """Widths of the side's bottom-plate and dummy switches, by cell."""
-    lines = logical_lines(path)
+    lines = spice_lines(path)
     params = {}
     for line in lines:
         if line.lower().startswith(".param"):
