@@ -57,7 +57,7 @@ pending:
 
 # Records outside CI
 timing: build
-	$(SIGNOFF) sim $(CONFIG) timing --corner tt
+	$(SIGNOFF) sim $(RECORDS) timing --corner tt
 
 # A bench that fails at one crossing must not hide the others.
 crossings: build
