@@ -66,7 +66,9 @@ others are from signoff sim runs of each bench at the corners given.
 | comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run of .ci/run, comp_noise |
 | logic_bench, logic_reset | 0 | 0 | none | Icarus | make check |
 | sndr, sndr_stretch, dnl, model_agreement | model rows | not measured | | model not built | signoff/pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | flow rows | not measured | | flow not built | signoff/pending |
+| flow_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 8.582 ns (fast 9.403) | slow Liberty, 1.08 V, 125 C | routed, extracted | signoff sim, flow |
+| flow_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.125 ns (slow 0.295) | fast Liberty, 1.32 V, -40 C | routed, extracted | signoff sim, flow |
+| flow_violations: routing, antenna, unrouted nets | 0 | 0 | none | routed | signoff sim, flow |
 
 The drawn array passes DRC and LVS (signoff run of signoff/cdac_array.toml:
 SIGNOFF PASS), and its planted layout fault is caught by LVS.
@@ -97,6 +99,8 @@ The project needs these tools:
 - Magic, which draws the array; KLayout draws its picture.
 - Verilator (the d_cosim library is built by `ngspice vlnggen`) and Icarus
   Verilog.
+- OpenROAD-flow-scripts at /opt/orfs/flow (or $FLOW_HOME) with its
+  Yosys and OpenROAD, for the flow bench.
 - Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
 
 ## 4. Repository
@@ -109,6 +113,7 @@ The repository holds the folders below.
 | layout/ | Magic script of the common-centroid C-DAC array and its picture |
 | records/ | Configuration of the crossings and mismatch records outside CI |
 | rtl/ | Conversion control and its d_cosim wrapper |
+| flow/ | Stock-flow configuration, constraints and timing script of the control |
 | benches/ | ngspice decks and the scripts that run and read them |
 | model/ | Code files, SNDR, fit error, DNL and the trim procedure |
 | signoff/ | Configuration, the locked limits and the pending list |
