@@ -1,0 +1,141 @@
+bogbean-sar DAC steps: bit 8, bit 5 and the LSB segment at one trim code
+* ----------------------------------------------------------------------------
+* dac_steps.sp
+* Settled C-DAC steps of both top plates
+* ----------------------------------------------------------------------------
+*
+* benches/model_dac.py runs this deck once for each of a few trim codes, each
+* run its own ngspice process, and turns the steps into the model's top-plate
+* and VL parasitics. The sampling switches track VMC for 500 ns and open, the
+* 8 Cu bit steps up on both sides at 650 ns, the 1 Cu bit at 800 ns, then the
+* whole LSB segment and the P dummy step down at 950 ns. Each level is read
+* at the end of its 150 ns window and 20 ns before it, so that the runner can
+* see that the step has settled. The top plates carry the sampling switches
+* and the comparator, held in reset, as in the converter.
+
+.param tedge=1n
+
+* Supplies and references through 50 Ohm
+vdda  vdda_s  0 {vdd}
+rdda  vdda_s  vdda  50
+vrp   vrefp_s 0 {vrefp}
+rrp   vrefp_s vrefp 50
+vrn   vrefn_s 0 {vrefn}
+rrn   vrefn_s vrefn 50
+vmcs  vmc_s   0 {vmc}
+rmc   vmc_s   vmc   50
+
+* Controls in place of the logic
+* SAMPLE starts low so that the boost capacitors charge before tracking,
+* and PD holds VL at VMC until SAMPLE takes over.
+vsamp samp_s 0 pwl(0 0 100n 0 {100n+tedge} {vdd} 600n {vdd} {600n+tedge} 0)
+rsamp samp_s sample 50
+vup8  up8_s  0 pwl(0 0 650n 0 {650n+tedge} {vdd})
+rup8  up8_s  up8 50
+vup5  up5_s  0 pwl(0 0 800n 0 {800n+tedge} {vdd})
+rup5  up5_s  up5 50
+vdn   dn_s   0 pwl(0 0 950n 0 {950n+tedge} {vdd})
+rdn   dn_s   dnl 50
+vpd   pd_s 0 pwl(0 {vdd} 100n {vdd} {100n+tedge} 0)
+rpd   pd_s pd 50
+vzero zero 0 0
+vcmp  cmpclk_s 0 0
+rcmp  cmpclk_s cmpclk 50
+
+* Trim word, set by the runner for each run
+.param trimcode=8
+vt3 t3_s 0 {vdd*floor(trimcode/8)}
+rt3 t3_s trim3 50
+vt2 t2_s 0 {vdd*(floor(trimcode/4)-2*floor(trimcode/8))}
+rt2 t2_s trim2 50
+vt1 t1_s 0 {vdd*(floor(trimcode/2)-2*floor(trimcode/4))}
+rt1 t1_s trim1 50
+vt0 t0_s 0 {vdd*(trimcode-2*floor(trimcode/2))}
+rt0 t0_s trim0 50
+
+* Sampling switches, both inputs at VMC through 1 kOhm
+rinp vmc_s vinp 1k
+rinn vmc_s vinn 1k
+xswp vinp topp sample 0 vmc vdda 0 bootstrap_switch
+xswn vinn topn sample 0 vmc vdda 0 bootstrap_switch
+
+* Comparator in reset, loaded as the logic loads it
+vddd  vddd_s 0 {vddd}
+rddd  vddd_s vddd 50
+xcmp topp topn cmpclk outp outn vdda 0 comparator
+xbuf_comp comp outp vddd 0 sg13g2_buf_1
+xbuf_dump comp_unused outn vddd 0 sg13g2_buf_1
+
+* Array and its switches
+xdac topp topn vlp vln
++ bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd
++ bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bnd
++ ctp3 ctp2 ctp1 ctp0 ctn3 ctn2 ctn1 ctn0 0 cdac_array
+
+* MSB segment: bit 8 (8 Cu) and bit 5 (1 Cu) step up, bits 7 and 6 idle at VMC
+xbpp8 bp8 up8  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
+xbpn8 bn8 zero up8  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.6u  wrefn=0.3u  wmc=2u
+xbpp7 bp7 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
+xbpn7 bn7 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.3u  wrefn=0.15u wmc=1u
+xbpp6 bp6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u
+xbpn6 bn6 zero zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.8u
+xbpp5 bp5 up5  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+xbpn5 bn5 zero up5  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.5u
+
+* LSB segment and the P dummy step down
+xbpp4 bp4 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
+xbpn4 bn4 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=1.2u
+xbpp3 bp3 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
+xbpn3 bn3 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.6u
+xbpp2 bp2 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn2 bn2 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpp1 bp1 zero dnl  vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xbpn1 bn1 dnl  zero vrefp vrefn vmc vdda 0 bp_switch wrefp=0.15u wrefn=0.15u wmc=0.3u
+xdmp  bpd dnl  vrefn vmc vdda 0 dummy_switch wmc=0.3u
+xdmn  bnd zero vrefn vmc vdda 0 dummy_switch wmc=0.3u
+
+* LSB-node resets and trim
+xrstp vlp sample pd vmc vdda 0 lsb_reset
+xrstn vln sample pd vmc vdda 0 lsb_reset
+xtrp ctp3 ctp2 ctp1 ctp0 vlp trim3 trim2 trim1 trim0 vdda 0 trim_switch
+xtrn ctn3 ctn2 ctn1 ctn0 vln trim3 trim2 trim1 trim0 vdda 0 trim_switch
+
+* The run starts from initial conditions, as the trim bench does: the
+* floating nodes at VMC, the SR latch in one state, everything else at
+* ground, and 600 ns of PD and sampling bring every node to its start.
+.ic v(outp)=0 v(outn)={vdd} v(topp)={vmc} v(topn)={vmc} v(vlp)={vmc} v(vln)={vmc}
+.option method=gear reltol=1e-4 rshunt=1e12
+.save v(topp) v(topn) v(vlp) v(vln) v(bp8) v(bp5) v(bp4) v(bp3) v(bp2) v(bp1) v(bpd)
++ v(bn8) v(bn5) v(bn4) v(bn3) v(bn2) v(bn1) v(bnd)
+
+* A 10 ns step cap serves levels read on flat windows, since the edges are
+* breakpoints; at tt a 1 ns cap took 2.5 times the CPU and moved no level by
+* 5 uV.
+.tran 10n 1100n uic
+
+* Levels at the end of each window, steps between them and the drift over
+* the last 20 ns of each window, printed as steps so that echo's six digits
+* fall on the step itself
+.control
+run
+rusage all
+foreach node topp topn vlp vln bp8 bp5 bp4 bp3 bp2 bp1 bpd bn8 bn5 bn4 bn3 bn2 bn1 bnd
+  meas tran early0 find v($node) at=625n
+  meas tran level0 find v($node) at=645n
+  meas tran early1 find v($node) at=775n
+  meas tran level1 find v($node) at=795n
+  meas tran early2 find v($node) at=925n
+  meas tran level2 find v($node) at=945n
+  meas tran early3 find v($node) at=1075n
+  meas tran level3 find v($node) at=1095n
+  let step1 = level1 - level0
+  let step2 = level2 - level1
+  let step3 = level3 - level2
+  let drift0 = level0 - early0
+  let drift1 = level1 - early1
+  let drift2 = level2 - early2
+  let drift3 = level3 - early3
+  echo "dac_step $node $&level0 $&step1 $&step2 $&step3 $&drift0 $&drift1 $&drift2 $&drift3"
+end
+.endc
+.end
