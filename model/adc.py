@@ -52,6 +52,9 @@ class SideCapacitors:
 
     units[bit] lists the unit capacitors of a bit; trim lists Ct0 to Ct3.
     top_parasitic and vl_parasitic come from the block run, not the netlist.
+    An open Ct returns its bottom plate to VL, so that plate's own parasitic
+    sits on VL until the Ct closes: trim_bottom_share is that parasitic as a
+    share of Ct, which a closed Ct takes off VL.
     """
     units: dict
     unit_areas: dict
@@ -63,6 +66,7 @@ class SideCapacitors:
     trim_areas: list
     top_parasitic: float
     vl_parasitic: float
+    trim_bottom_share: float = 0.0
 
 
 @dataclass
@@ -114,6 +118,7 @@ class SideInstances:
     trim: np.ndarray          # (instances, 4)
     top_parasitic: float
     vl_parasitic: float
+    trim_bottom_share: float
 
 
 def draw(value, area, count, rng):
@@ -142,14 +147,17 @@ def side_instances(side, count, rng=None):
                        in zip(side.trim, side.trim_areas)], axis=1),
         top_parasitic=side.top_parasitic,
         vl_parasitic=side.vl_parasitic,
+        trim_bottom_share=side.trim_bottom_share,
     )
 
 
 # ---- Weights ---------------------------------------------------------------------
 
 def trim_capacitance(side, code):
+    """Cc less the VL parasitic: the closed Ct, less their bottom plates'
+    parasitic, which leaves VL as they close."""
     bits = np.array([(code >> bit) & 1 for bit in range(TRIM_BITS)], dtype=float)
-    return side.trim @ bits
+    return (1 - side.trim_bottom_share) * (side.trim @ bits)
 
 
 def top_capacitance(side):
