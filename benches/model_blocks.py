@@ -20,11 +20,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from benches import model_dac  # noqa: E402
-try:
-    from benches import model_switch  # noqa: E402
-except ImportError:
-    model_switch = None
+from benches import model_dac, model_switch  # noqa: E402
 from model import adc  # noqa: E402
 
 SIDES = {"p": "positive", "n": "negative"}
@@ -101,9 +97,53 @@ def parameters(folder, processes):
     return parameters, figures
 
 
+# ---- Sampling switch and comparator -------------------------------------------------
+
 def switch_terms(result):
-    raise NotImplementedError
+    """Tracking, droop and comparator fields of adc.Parameters.
+
+    The hold runs keep a plate at its sampled level for the whole hold, and
+    the leak follows the plate's own voltage, so each level's mean rate over
+    the hold is the rate at that plate voltage: the pin level plus the
+    tracking error that the plate holds.
+    """
+    coefficients = dict(result["tracking"]["coefficients"])
+    hold = result["hold"]
+    levels = np.asarray(hold["levels_v"], dtype=float)
+    droop = np.asarray(hold["dc_v"], dtype=float)
+    duration = float(hold["times_s"][-1])
+    plates = levels + coefficients["c0"] + coefficients["c1"] * levels \
+        + coefficients["c2"] * levels ** 2 + coefficients["c3"] * levels ** 3
+    comparator = result["comparator"]
+    if comparator.get("noise_label") != ".noise estimate":
+        raise ValueError("the comparator noise is not labelled as a .noise estimate")
+    return {
+        "tracking": coefficients,
+        "droop_voltages": [float(value) for value in plates],
+        "droop_rates": [float(value) for value in droop[:, -1] / duration],
+        "comparator_threshold": float(comparator["offset_v"]),
+        "comparator_threshold_after_low": float(comparator["offset_after_low_v"]),
+        "comparator_threshold_after_high": float(comparator["offset_after_high_v"]),
+        "comparator_offset_sigma": float(comparator["sigma_v"]),
+        "comparator_noise": float(comparator["noise_vn_rms_v"]),
+    }
 
 
 def switch_figures(result):
-    raise NotImplementedError
+    tracking = result["tracking"]
+    comparator = result["comparator"]
+    hold = result["hold"]
+    duration = float(hold["times_s"][-1])
+    return {
+        "tracking_offset_mv": 1e3 * tracking["coefficients"]["c0"],
+        "tracking_delay_ns": -1e9 * tracking["coefficients"]["d1"],
+        "tracking_fit_rms_lsb": tracking["rms_lsb"],
+        "droop_rate_at_0v_v_per_s": float(hold["dc_v"][0][-1]) / duration,
+        "comparator_threshold_mv": 1e3 * comparator["offset_v"],
+        "comparator_threshold_after_low_mv": 1e3 * comparator["offset_after_low_v"],
+        "comparator_threshold_after_high_mv": 1e3 * comparator["offset_after_high_v"],
+        "comparator_offset_sigma_mv": 1e3 * comparator["sigma_v"],
+        "comparator_noise_estimate_mv": 1e3 * comparator["noise_vn_rms_v"],
+        "comparator_preamp_gain": comparator["preamp_gain"],
+        "switch_fallback_runs": result["fallback_runs"],
+    }

@@ -6,7 +6,11 @@
 segments of four conversions, each with one lead-in conversion. The error is
 taken after a least-squares offset and gain fit. A fourth segment converts
 +1.1 V and -1.1 V, beyond full scale with each pin at the edge of its range
-(-0.05 and 1.05 V), which must clip to 1023 and 0."""
+(-0.05 and 1.05 V), which must clip to 1023 and 0.
+
+The bench also makes the model's own block runs at the corner and converts
+the same twelve inputs in the model with no mismatch and no noise, at the
+same trim code, and prints the largest code difference, model_diff_lsb."""
 
 import os
 import sys
@@ -15,7 +19,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from benches import converter  # noqa: E402
+from benches import converter, model_blocks  # noqa: E402
+from model import adc  # noqa: E402
 from model.codes import write_codes  # noqa: E402
 from model.measure import fit_error_lsb  # noqa: E402
 
@@ -75,6 +80,26 @@ def main():
         print(f"code_at_{name} = {code}")
         misses += code != clip
     print(f"over_range_misses = {misses}")
+
+    # Model of the same inputs
+    parameters, _ = model_blocks.parameters(
+        os.path.join(os.environ["SIGNOFF_DIR"], "model"), PROCESSES)
+    model_codes = model_twelve(parameters)
+    difference = np.asarray(model_codes) - np.asarray(codes)
+    print("model_codes: " + " ".join(str(code) for code in model_codes))
+    print("model_minus_transistors: " + " ".join(str(value) for value in difference))
+    print(f"model_diff_lsb = {np.max(np.abs(difference))}")
+
+
+def model_twelve(parameters):
+    """Model codes of the twelve inputs: no mismatch, no noise, the bench's
+    trim code."""
+    positive, negative = adc.nominal(parameters, 1)
+    pins_p = parameters.vmc + INPUTS_V / 2
+    pins_n = parameters.vmc - INPUTS_V / 2
+    return [int(code) for code in adc.convert(parameters, positive, negative, pins_p[None],
+                                              pins_n[None], trim=TRIM_CODE,
+                                              sources=adc.STATIC)[0]]
 
 
 if __name__ == "__main__":

@@ -81,11 +81,14 @@ class Parameters:
     temperature_c: float
     # Tracking error e = c0 + c1 v + c2 v^2 + c3 v^3 + d1 dv/dt + d2 v dv/dt
     tracking: dict = field(default_factory=dict)
-    # Held-plate change against held voltage (V) and time after the sample (s)
+    # Rate of change of a held top plate (V/s) against its present voltage
     droop_voltages: list = field(default_factory=list)
-    droop_times: list = field(default_factory=list)
-    droop_table: list = field(default_factory=list)
-    comparator_offset: float = 0.0
+    droop_rates: list = field(default_factory=list)
+    # Decision high when TOPP - TOPN exceeds the threshold (V); after the
+    # first comparison it follows the previous decision.
+    comparator_threshold: float = 0.0
+    comparator_threshold_after_low: float = 0.0
+    comparator_threshold_after_high: float = 0.0
     comparator_offset_sigma: float = 0.0
     comparator_noise: float = 0.0
 
@@ -199,18 +202,27 @@ def tracking_error(parameters, voltage, slope):
             + (c.get("d1", 0.0) + c.get("d2", 0.0) * voltage) * slope)
 
 
-def droop(parameters, held, time):
-    """Change of a held top plate `time` s after the sample, V."""
-    if not parameters.droop_table:
-        return np.zeros_like(held)
-    voltages = np.asarray(parameters.droop_voltages, dtype=float)
-    times = np.asarray(parameters.droop_times, dtype=float)
-    table = np.asarray(parameters.droop_table, dtype=float)
-    # Linear in time between the table's times, from zero at the sample
-    times = np.concatenate([[0.0], times])
-    table = np.concatenate([np.zeros((len(voltages), 1)), table], axis=1)
-    at_time = np.array([np.interp(time, times, row) for row in table])
-    return np.interp(held, voltages, at_time)
+def droop_rate(parameters, plate):
+    """Rate of change of a held plate at its present voltage, V/s.
+
+    Leakage grows exponentially as a plate nears VSSA, so between two levels
+    of the same sign the rate is interpolated in its logarithm; beyond the
+    table it keeps the end values.
+    """
+    if not parameters.droop_rates:
+        return np.zeros_like(plate)
+    levels = np.asarray(parameters.droop_voltages, dtype=float)
+    rates = np.asarray(parameters.droop_rates, dtype=float)
+    plate = np.clip(plate, levels[0], levels[-1])
+    index = np.clip(np.searchsorted(levels, plate) - 1, 0, len(levels) - 2)
+    low, high = rates[index], rates[index + 1]
+    share = (plate - levels[index]) / (levels[index + 1] - levels[index])
+    linear = low + share * (high - low)
+    same_sign = (low * high) > 0
+    safe_low = np.where(same_sign, np.abs(low), 1.0)
+    safe_high = np.where(same_sign, np.abs(high), 1.0)
+    logarithmic = np.sign(low) * safe_low * (safe_high / safe_low) ** share
+    return np.where(same_sign, logarithmic, linear)
 
 
 def comparison_times(fclk):
@@ -225,7 +237,7 @@ def convert(parameters, positive, negative, pin_p, pin_n, slope_p=None, slope_n=
     """Codes of pin voltages (instances, samples) by the SAR sequence.
 
     trim is one code or one code an instance; offset, if given, is one
-    comparator offset an instance (V), added to the systematic one.
+    comparator threshold shift an instance (V), added to the systematic one.
     """
     pin_p = np.atleast_2d(np.asarray(pin_p, dtype=float))
     pin_n = np.atleast_2d(np.asarray(pin_n, dtype=float))
@@ -263,24 +275,34 @@ def convert(parameters, positive, negative, pin_p, pin_n, slope_p=None, slope_n=
         weights_p[0][chosen] = np.broadcast_to(dummy_p, chosen.shape)[chosen]
         weights_n[0][chosen] = np.broadcast_to(dummy_n, chosen.shape)[chosen]
 
-    threshold = np.zeros((pin_p.shape[0], 1))
-    if sources.offset:
-        threshold = threshold + parameters.comparator_offset
-        if offset is not None:
-            threshold = threshold + np.asarray(offset, dtype=float)[:, None]
+    own_offset = np.zeros((pin_p.shape[0], 1))
+    if sources.offset and offset is not None:
+        own_offset = np.asarray(offset, dtype=float)[:, None]
 
     up = parameters.vrefp - parameters.vmc
     down = parameters.vmc - parameters.vrefn
     top_p = np.zeros_like(held_p)
     top_n = np.zeros_like(held_n)
+    leak_p = np.zeros_like(held_p)
+    leak_n = np.zeros_like(held_n)
     codes = np.zeros(pin_p.shape, dtype=int)
+    higher_p = None
+    last_time = 0.0
     for index, time in enumerate(comparison_times(parameters.fclk)):
         bit = BITS - 1 - index
-        plate_p, plate_n = held_p + top_p, held_n + top_n
+        # Leak since the last comparison at the plates' present voltages
         if sources.droop:
-            plate_p = plate_p + droop(parameters, held_p, time)
-            plate_n = plate_n + droop(parameters, held_n, time)
-        difference = plate_p - plate_n + threshold
+            leak_p += droop_rate(parameters, held_p + top_p + leak_p) * (time - last_time)
+            leak_n += droop_rate(parameters, held_n + top_n + leak_n) * (time - last_time)
+        last_time = time
+        difference = held_p + top_p + leak_p - (held_n + top_n + leak_n)
+        if sources.offset:
+            if higher_p is None:
+                threshold = parameters.comparator_threshold
+            else:
+                threshold = np.where(higher_p, parameters.comparator_threshold_after_high,
+                                     parameters.comparator_threshold_after_low)
+            difference = difference - threshold - own_offset
         if sources.comparator_noise:
             difference = difference + parameters.comparator_noise \
                 * rng.standard_normal(difference.shape)
