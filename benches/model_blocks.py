@@ -37,22 +37,19 @@ def side_capacitors(result, side):
     every Ct open and the share that a closed Ct takes off.
     """
     devices = result["devices"][side]["units"]
-    units = {int(bit): [unit["c_f"] for unit in devices["msb"][bit]] for bit in devices["msb"]}
-    units.update({int(bit): [unit["c_f"] for unit in devices["lsb"][bit]]
-                  for bit in devices["lsb"]})
-    areas = {int(bit): [unit["area_um2"] for unit in devices["msb"][bit]]
-             for bit in devices["msb"]}
-    areas.update({int(bit): [unit["area_um2"] for unit in devices["lsb"][bit]]
-                  for bit in devices["lsb"]})
-    trim = [devices["trim"][str(bit)] for bit in range(adc.TRIM_BITS)]
+    segments = {**keyed(devices["msb"]), **keyed(devices["lsb"])}
+    units = {bit: [unit["c_f"] for unit in found] for bit, found in segments.items()}
+    areas = {bit: [unit["area_um2"] for unit in found] for bit, found in segments.items()}
+    trim_devices = keyed(devices["trim"])
+    trim = [trim_devices[bit] for bit in range(adc.TRIM_BITS)]
 
-    parasitics = result["parasitics"]
-    codes = sorted(int(code) for code in parasitics)
+    parasitics = keyed(result["parasitics"])
+    codes = sorted(parasitics)
     closed = [sum(unit["c_f"] for bit, unit in enumerate(trim) if (code >> bit) & 1)
               for code in codes]
-    vl = [parasitics[str(code)][side]["cpar_vl_f"] for code in codes]
+    vl = [parasitics[code][side]["cpar_vl_f"] for code in codes]
     slope, intercept = np.polyfit(closed, vl, 1)
-    top = float(np.mean([parasitics[str(code)][side]["cpt_f"] for code in codes]))
+    top = float(np.mean([parasitics[code][side]["cpt_f"] for code in codes]))
 
     return adc.SideCapacitors(
         units=units, unit_areas=areas,
@@ -60,6 +57,11 @@ def side_capacitors(result, side):
         bridge=devices["bridge"]["c_f"], bridge_area=devices["bridge"]["area_um2"],
         trim=[unit["c_f"] for unit in trim], trim_areas=[unit["area_um2"] for unit in trim],
         top_parasitic=top, vl_parasitic=float(intercept), trim_bottom_share=float(-slope))
+
+
+def keyed(mapping):
+    """A dict keyed by bit or code, whether read from JSON or not."""
+    return {int(key): value for key, value in mapping.items()}
 
 
 def dac_figures(result, sides):

@@ -8,7 +8,7 @@ import os
 import numpy as np
 import pytest
 
-from model import adc, instances
+from model import adc, instances, store
 from model.codes import write_codes
 from model.measure import dnl_from_histogram
 from model.trim import CODES, trim_from_code_files
@@ -140,3 +140,17 @@ def test_trim_from_codes_keeps_the_dac_reading_code(tmp_path):
         write_codes(paths[code], codes)
     best, _ = trim_from_code_files(paths)
     assert best == kept[0]
+
+
+# ---- R2 at every corner, from the model bench's parameters ------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_last_transition_above_full_scale_plus_offset(corner):
+    # The 99 % comparator offset is the systematic threshold plus 2.576
+    # sigma of the untrimmed spread; the last transition must clear 0.90 V
+    # by that much (finding R2).
+    path = os.path.join(os.path.dirname(__file__), "cases", f"model_parameters_{corner}.json")
+    parameters = store.load(path)
+    offset = abs(parameters.comparator_threshold) + 2.576 * parameters.comparator_offset_sigma
+    assert offset > 0.01
+    assert last_transition(parameters) > 0.90 + offset
