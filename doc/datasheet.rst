@@ -8,114 +8,240 @@
 bogbean-sar: 10-bit 200 kS/s differential SAR ADC
 =====================================================
 
-1. Description
-==============
+1. Features
+===========
 
 bogbean-sar is a 10-bit, 200 kS/s fully differential successive-approximation
 ADC hard macro on IHP SG13G2, built for a wearable biopotential acquisition
-chip. It works from a 1.08 to 1.32 V supply on sg13_lv devices over 0 to
-70 C, converts a differential input of up to +-1.0 V about VMC, and draws
-well under 3 uW at 200 kS/s.
-
-The C-DAC is split into an MSB segment (8, 4, 2 and 1 Cu) and an LSB segment
-(8, 4, 2 and 1 Cu with a 1 Cu dummy) joined by an oversized bridge capacitor
-Ca of 1.18 Cu. A 4-bit trim array Cc on the LSB-segment node VL makes the
-LSB segment weigh exactly one MSB unit, Cc = 15 Ca - 16 Cu, with every
-parasitic on VL counted in Cc. The bottom plates switch around VMC, so the
-first comparison needs no switch, and the tenth comparison uses a one-sided
-1-LSB step of the higher side's dummy. Each side samples on its top plate
-through a bootstrapped T-switch whose middle node is held at VMC while the
-converter holds, so that the off switch does not leak onto the held plate. The comparator is a dynamic integrating
-preamplifier followed by a latch and an SR latch. The conversion control is
-synthesisable SystemVerilog.
-
-Every figure in this datasheet comes from ngspice on the kit's transistor
-models. The switches, the comparator and the logic's kit cells are
+chip. Every figure in this datasheet comes from ngspice on the kit's
+transistor models. The switches, the comparator and the logic's kit cells are
 schematics with estimated wire loads. The C-DAC array is drawn as one
 common-centroid array of both sides (figure 4), and every whole-converter
 figure simulates its capacitance-only extraction. Each figure names the run
 that made it.
 
-2. Ports
-========
+The headline figures are these:
 
-The macro has the following ports.
+- 10 bits at 200 kS/s from a 2.4 MHz clock, twelve cycles a conversion.
+- A 1.08 to 1.32 V supply on sg13_lv devices, over 0 to 70 C.
+- A differential input of up to +-1.0 V about VMC, with a full scale of
+  0.965 V at tt, 0.967 V at ss_cold and 0.963 V at ff_hot (transistors,
+  extracted array; signoff run of .ci/run, twelve).
+- An SNDR of 60.44 dB at tt for a -1 dBFS sine at 96.875 kHz with trim code
+  8, against the specification's 54 dB (transistors, extracted array;
+  signoff run of .ci/run, sine).
+- An analog power of 0.504 uW at tt and 200 kS/s, with the charge drawn from
+  the references, against 3 uW (transistors, extracted array; signoff run of
+  .ci/run, sine).
+- Twelve conversions from -0.90 to +0.90 V within 0.43 LSB of ideal after an
+  offset and gain fit at every corner (transistors, extracted array; signoff
+  run of .ci/run, twelve).
+- A split C-DAC with a 4-bit static bridge trim, which leaves a bridge
+  residual of at most 0.047 LSB in ten mismatch samples at ss_cold
+  (transistors, extracted array; signoff run of .ci/run, trim).
+- A power-down current of 39.2 nA at ff_hot, the worst of four input-pin
+  conditions (transistors, extracted array; signoff run of .ci/run, wake).
+- A wake from power-down to the first sampling phase in 0.627 us at every
+  corner (transistors, extracted array; signoff run of .ci/run, wake).
+
+The model figures of the specification, SNDR and DNL over 500 mismatch
+instances, are not measured yet. Section 8 lists them.
+
+2. Block diagram
+================
+
+.. figure:: block_diagram.png
+
+   Figure 5. Block diagram, P side above and N side below
+   (doc/diagrams.py).
+
+Each side samples its input onto the top plates of its C-DAC through a
+bootstrapped NMOS T-switch (bootstrap_switch). The middle node of the T is
+held at VMC while the converter holds, so that the off switch does not leak
+onto the held plate. The C-DAC is split into an MSB segment (8, 4, 2 and 1
+Cu) on the top plate and an LSB segment (8, 4, 2 and 1 Cu with a 1 Cu dummy)
+on the LSB-segment node VL, joined by an oversized bridge capacitor Ca of
+1.18 Cu. The trim array Cc and the reset switch lsb_reset sit on VL. Every
+bit line has a three-way bp_switch to VREFP, VREFN or VMC, and every dummy a
+two-way dummy_switch to VMC or VREFN. The N side takes UP and DN swapped, so
+that one line moves the two sides' bit lines in opposite directions. The
+comparator is a dynamic integrating preamplifier followed by a StrongARM
+latch and an SR latch. The conversion control sar_ctrl is synthesisable
+SystemVerilog on sg13g2_stdcell, simulated in ngspice through d_cosim. Kit
+buffer cells on VDDD drive every analog input that the logic drives, and a
+kit buffer loads the comparator output as the logic's input does.
+
+3. Pins
+=======
+
+The macro has the following pins.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 12 66
+   :widths: 18 10 24 48
 
-   * - Port
+   * - Pin
      - Direction
+     - Range
      - Function
    * - VINP, VINN
      - in
-     - Input, each 0 to 1.0 V for full scale; each pin must stay within
-       -0.05 V to VDDA
+     - -0.05 V to VDDA each
+     - Differential input, each pin 0 to 1.0 V for full scale
    * - VREFP, VREFN, VMC
      - in
-     - References of 1.0 V, 0 V and 0.5 V, supplied from outside
+     - 1.0 V, 0 V and 0.5 V
+     - References, supplied from outside
    * - VDDA, VSSA
      - supply
-     - Analog supply, 1.08 to 1.32 V
+     - 1.08 to 1.32 V
+     - Analog supply
    * - VDDD, VSSD
      - supply
-     - Logic supply, the same voltage as VDDA within 50 mV
+     - VDDA within 50 mV
+     - Logic supply
    * - CLK
      - in
-     - 2.4 MHz clock, twelve cycles a conversion
+     - 2.4 MHz, logic level
+     - Clock, twelve cycles a conversion
    * - PD
      - in
+     - logic level
      - Power-down when high, and the asynchronous reset of the logic
    * - TRIM[3:0]
      - in
-     - Static trim word, the Cc code
+     - static, logic level
+     - Trim word, the Cc code
    * - DOUT[9:0]
      - out
+     - logic level
      - Offset-binary code, b9 set when VINP is above VINN
    * - DRDY
      - out
-     - One-period strobe when DOUT is new; read DOUT on its falling edge
+     - logic level
+     - One-period strobe when DOUT is new
 
 VDDD and VDDA are separate pins only to keep logic noise off the analog
 supply. The logic drives VDDA-supplied gates with no level shifter, so the
 two supplies must carry the same voltage within 50 mV. At VDDA = 1.32 V and
 VDDD = 1.08 V a logic high would leave the first PMOS of every such gate
-0.24 V from off, and the power-down current would exceed its limit.
+0.24 V from off, and the power-down current would exceed its limit (design
+review, finding R10).
 
-Each input pin must stay within -0.05 V to VDDA. A differential input
-beyond full scale, within that pin range, converts to code 1023 or 0 with
-no fold-back. In hold the input device of each sampling switch sits
-between its pin and VMC: with the pins at 0 and 1.0 V the pair draws about
-10.8 nA from VMC at ff_hot (bootstrap_hold bench, schematic). In power-down
-the sampling switches open that path, so the pins may rest anywhere in
-their range.
+DOUT and DRDY change at the same falling CLK edge, so DOUT must be read on
+the falling edge of DRDY (section 4). Each input pin must stay within -0.05
+V to VDDA. A differential input beyond full scale, within that pin range,
+converts to code 1023 or 0 with no fold-back (design review, finding R17).
+In hold the input device of each sampling switch sits between its pin and
+VMC: with the pins at 0 and 1.0 V the pair draws about 10.8 nA from VMC at
+ff_hot (bootstrap_hold bench, schematic).
 
-3. Operation
+The table below gives the state of the pins while PD is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Pin
+     - State in power-down
+   * - DOUT[9:0]
+     - Low (code 0). The last code is not kept, and DOUT stays at 0 after
+       release until the first DRDY.
+   * - DRDY
+     - Low
+   * - VINP, VINN
+     - Sampling switches open, with the clamp of their middle node open, so
+       no path joins a pin to VMC or a supply. The pins may rest anywhere in
+       their range.
+   * - VREFP, VREFN, VMC
+     - Leakage only. Every bottom plate, dummy and VL node sits at VMC.
+   * - CLK
+     - Ignored while PD is high. It must run at release, because the
+       synchroniser counts its edges.
+   * - TRIM[3:0]
+     - Either level
+
+4. Timing
+=========
+
+.. figure:: timing_diagram.png
+
+   Figure 6. One conversion and the wake from power-down, in CLK periods,
+   drawn from the RTL of sar_ctrl (doc/diagrams.py). UP/DN[k] names the line
+   set at each edge, and sync 1 and sync 2 are the two synchroniser flops.
+
+Every output of sar_ctrl except CMPCLK changes at a falling CLK edge and
+comes straight from a flop. CMPCLK is CLK gated by a flop that changes only
+while CLK is low, so it passes whole CLK pulses. Each cycle begins at a
+rising CLK edge, and its falling edge lies in its middle. The table below
+gives the timing of one conversion at 2.4 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 18 26
+
+   * - Interval
+     - CLK periods
+     - At 2.4 MHz
+   * - Conversion
+     - 12
+     - 5.0 us
+   * - SAMPLE high, from the fall of cycle 11 to the fall of cycle 1
+     - 2
+     - 833 ns
+   * - CMPCLK high, the first half of each of cycles 2 to 11
+     - 0.5
+     - 208 ns
+   * - DAC settling, from a falling edge to the next CMPCLK rise
+     - 0.5
+     - 208 ns
+   * - DRDY high, from the fall of cycle 11 to the fall of cycle 0
+     - 1
+     - 417 ns
+   * - DOUT held, from one fall of cycle 11 to the next
+     - 12
+     - 5.0 us
+   * - Release of PD to the first SAMPLE rise
+     - 1.5 to 2.5
+     - 0.625 to 1.04 us
+
+Sampling ends half a period before the first CMPCLK rise. DOUT and DRDY
+change at the same falling edge of cycle 11, together with the start of the
+next sampling phase. DOUT then holds for a whole conversion, so the
+receiving logic reads it on the falling edge of DRDY, one CLK period after
+the change, and never on the edge where both move.
+
+On release of PD a two-flop synchroniser passes the release to the
+sequencer on rising CLK edges, and the next falling edge opens the first
+sampling phase. The first SAMPLE rise therefore comes 1.5 to 2.5 periods
+after the release, within the specification's 2 us. The longer wait belongs
+to a release just after a rising edge, which figure 6 shows. The wake bench measures 0.627 us at every corner (transistors,
+extracted array; signoff run of .ci/run, wake). The first sampling phase
+lasts two periods like every other, and the first code appears with DRDY
+twelve periods after the first SAMPLE rise.
+
+5. Operation
 ============
 
-3.1 Conversion
+5.1 Conversion
 --------------
 
-A conversion takes twelve periods of CLK. SAMPLE is high for exactly two
-periods, from the falling edge of cycle 11 of the previous conversion to the
-falling edge of cycle 1, while the top plates track the input and every
-bottom plate and both VL nodes sit at VMC. Cycles 2 to 11 hold ten
-comparisons, b9 to b0. The comparator evaluates in the high half of each
-cycle, and at the falling edge the logic reads the decision and switches the
-next capacitor, which settles during the low half.
+While SAMPLE is high the top plates track the input, and every bottom plate
+and both VL nodes sit at VMC. Cycles 2 to 11 hold ten comparisons, b9 to b0.
+The comparator evaluates in the high half of each cycle, and at the falling
+edge the logic reads the decision and switches the next capacitor, which
+settles during the low half.
 
-After each of b9 to b2 the next capacitor (8, 4, 2 and 1 Cu, then the
-LSB-segment 8, 4, 2 and 1 units) moves from VMC to VREFN on the higher side
-and to VREFP on the lower side. One MSB unit weighs 32 LSB and one
+The bottom plates switch around VMC, so the first comparison needs no
+switch. After each of b9 to b2 the next capacitor (8, 4, 2 and 1 Cu, then
+the LSB-segment 8, 4, 2 and 1 units) moves from VMC to VREFN on the higher
+side and to VREFP on the lower side. One MSB unit weighs 32 LSB and one
 LSB-segment unit 2 LSB. After b1 the dummy of the higher side alone moves
 from VMC to VREFN, a 1-LSB step, and b0 is compared with no switch after it.
-DOUT and DRDY change at the same falling edge of cycle 11, together with
-the start of the next sampling phase. DOUT then holds for a whole
-conversion, so the receiving logic reads it on the falling edge of DRDY,
-one CLK period after the change, and never on the edge where both move.
+At the fall of cycle 11 every bottom plate and dummy returns to VMC for the
+next sampling phase.
 
-3.2 Full scale
+5.2 Full scale
 --------------
 
 The top plates are sampled with their parasitic capacitance, while the DAC
@@ -125,17 +251,20 @@ the full scale is 0.965 V at tt, 0.967 V at ss_cold and 0.963 V at ff_hot,
 from the offset and gain fit of the twelve-conversion bench (signoff run of
 .ci/run, extracted array). Inputs beyond it clip to 0 or 1023.
 
-3.3 Trim
+5.3 Trim
 --------
 
-The trim word TRIM[3:0] switches Ct x {1, 2, 4, 8} (Ct = Ca/8, 10 fF) from
-VL to VSSA. For each code the trim procedure steps one MSB unit up and then
-the whole LSB segment with its dummy down, and takes the bridge DNL from the
-two steps, DNL_b = 32 (1 - r') - 1 with r' the ratio of the LSB-segment step
-to the MSB-unit step (ideal 31/32). It keeps the code where DNL_b is
-smallest in magnitude. The procedure never reads a code width at an odd
-multiple of 32, which carries only 1/31 of the bridge error. The nominal code is 8. Figure
-3 shows DNL_b against the code for every mismatch sample of the trim bench.
+The trim array Cc on VL makes the LSB segment weigh exactly one MSB unit
+when Cc = 15 Ca - 16 Cu, with every parasitic on VL counted in Cc. The trim
+word TRIM[3:0] switches Ct x {1, 2, 4, 8} (Ct = Ca/8, 10 fF) from VL to
+VSSA. For each code the trim procedure steps one MSB unit up and then the
+whole LSB segment with its dummy down, and takes the bridge DNL from the two
+steps, DNL_b = 32 (1 - r') - 1 with r' the ratio of the LSB-segment step to
+the MSB-unit step (ideal 31/32). It keeps the code where DNL_b is smallest
+in magnitude. The procedure never reads a code width at an odd multiple of
+32, which carries only 1/31 of the bridge error. The nominal code is 8.
+Figure 3 shows DNL_b against the code for every mismatch sample of the trim
+bench.
 
 The DAC steps are read in simulation. On silicon the same code is chosen
 from output codes. For each of the 16 TRIM[3:0] settings, a slow ramp of
@@ -146,7 +275,7 @@ figure of a setting is the mean DNL of the 16 codes beside the eight b6
 thresholds, 64k - 1 and 64k for odd k (63 and 64, 191 and 192, up to 959
 and 960), and the setting whose figure lies nearest zero is kept. Where the
 codes beside the thresholds never appear, the bridge DNL of that setting is
--1 LSB or below and the setting is not kept; only a run of settings from
+-1 LSB or below and the setting is not kept. Only a run of settings from
 TRIM = 0 can do that. A record needs at least four codes a code width on
 average. With the noise budget of 0.21 LSB rms the figure's spread is about
 0.086 / sqrt(M) LSB for M codes a width, so about 10 000 codes a setting
@@ -157,7 +286,7 @@ records in Python with fixed seeds, not a measurement of silicon.
 Capacitor errors in this datasheet are taken after trim. The comparator
 offset is not trimmed.
 
-3.4 Power-down and wake
+5.4 Power-down and wake
 -----------------------
 
 PD high resets the logic at once. SAMPLE and the comparator clock go low,
@@ -165,15 +294,13 @@ every bottom plate, dummy and VL node returns to VMC, the bootstrap
 capacitors stay charged and the comparator stays in reset. No block draws
 static current, so the power-down current is leakage. The sampling
 switches also open the clamp of their middle node, so no path joins an
-input pin to VMC or a supply, and the power-down figure below is the worst
-of four pin conditions: both pins at -0.05 V, both at 0 V, one at 0 V and
-one at 1.0 V, and both near VMC. The top plates are held only by the off
-sampling switches and follow the input slowly. On
-release a two-flop synchroniser passes PD to the sequencer on rising CLK
-edges, and the next falling edge opens the first sampling phase, 1.5 to 2.5
-periods after the release.
+input pin to VMC or a supply, and the power-down figure in section 6 is the
+worst of four pin conditions: both pins at -0.05 V, both at 0 V, one at 0 V
+and one at 1.0 V, and both near VMC. The top plates are held only by the
+off sampling switches and follow the input slowly. On release the
+converter wakes as section 4 describes.
 
-4. Characteristics
+6. Characteristics
 ==================
 
 The table below gives each figure of the specification with its limit,
@@ -184,7 +311,7 @@ of .ci/run" come from the clean-clone run of .ci/run with the power-down
 clamp, the wider VMC gates, the control buffers and the route loads (design
 notes, section 6); the array's own row comes from the signoff run
 of its configuration in the same CI run. Rows whose bench is not built yet are listed in section
-6.
+8.
 
 .. list-table::
    :header-rows: 1
@@ -307,14 +434,14 @@ tt from the same sine record (signoff run of .ci/run, extracted array).
      - 443.5 fC
      - 404.6 fC
 
-5. Plots
+7. Plots
 ========
 
 Figure 1 is the spectrum of the 64-conversion sine record at tt, figure 2
 the error of the twelve conversions after the offset and gain fit at each
 corner, and figure 3 the bridge DNL by trim code at ss_cold. doc/plots.py
 makes them from the run folder of a signoff run; figures 1 to 3 come from
-the clean-clone run of .ci/run of section 4, on the extracted array. Figure 4 is the drawn
+the clean-clone run of .ci/run of section 6, on the extracted array. Figure 4 is the drawn
 array, made from its GDS by layout/cdac_array_png.py.
 
 .. figure:: sine_spectrum.png
@@ -338,7 +465,7 @@ array, made from its GDS by layout/cdac_array_png.py.
    TOPN TOPP TOPP TOPN VLN VLP with a ring of dummies, Ca and the trim bank
    of the P side above and of the N side below (layout/cdac_array.tcl).
 
-6. Open items
+8. Open items
 =============
 
 The items below are not met or not measured yet, and stand in
