@@ -66,6 +66,30 @@ xcmp topp topn cmpclk outp outn vdda 0 comparator
 xbuf_comp comp outp vddd 0 sg13g2_buf_1
 xbuf_dump comp_unused outn vddd 0 sg13g2_buf_1
 
+* Route loads, the top level's estimates (design review, finding R21)
+xroute_topp topp 0 cparasitic c=4f
+xroute_topn topn 0 cparasitic c=4f
+xroute_vlp  vlp  0 cparasitic c=2f
+xroute_vln  vln  0 cparasitic c=2f
+xroute_bp8  bp8  0 cparasitic c=3f
+xroute_bp7  bp7  0 cparasitic c=3f
+xroute_bp6  bp6  0 cparasitic c=3f
+xroute_bp5  bp5  0 cparasitic c=3f
+xroute_bp4  bp4  0 cparasitic c=3f
+xroute_bp3  bp3  0 cparasitic c=3f
+xroute_bp2  bp2  0 cparasitic c=3f
+xroute_bp1  bp1  0 cparasitic c=3f
+xroute_bpd  bpd  0 cparasitic c=3f
+xroute_bn8  bn8  0 cparasitic c=3f
+xroute_bn7  bn7  0 cparasitic c=3f
+xroute_bn6  bn6  0 cparasitic c=3f
+xroute_bn5  bn5  0 cparasitic c=3f
+xroute_bn4  bn4  0 cparasitic c=3f
+xroute_bn3  bn3  0 cparasitic c=3f
+xroute_bn2  bn2  0 cparasitic c=3f
+xroute_bn1  bn1  0 cparasitic c=3f
+xroute_bnd  bnd  0 cparasitic c=3f
+
 * Array and its switches
 xdac topp topn vlp vln
 + bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bpd
