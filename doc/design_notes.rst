@@ -355,6 +355,26 @@ their results:
 None of these is in the product: the last set was not run at tt, ss_cold
 or in the converter.
 
+A third redesign for R14 took VDDA off the devices that face a pin at
+-0.05 V in track: the island cascode took its gate from sample_b with
+ground_middle held a threshold below VDDA, and xcontrol_set and xfollow took
+a node that sits at VDDA in hold and is kicked down and up with sample_b.
+At block level only (signoff sim of the bootstrap bench on the records
+configuration at tt, ss_cold, ff_hot and the two 1.32 V crossings, and of
+bootstrap_hold at the three corners, runs build/work/r14c_base_* and
+r14c_v4_* in that work tree), the largest device voltage fell from 1.371
+to 1.343 V at ff_hot and to 1.353 V at ff with slow passives, but the
+figure with the pins within full scale stayed at 1.339 V, and ss with fast
+passives still read 1.393 V from the clamp detector at turn-on. What
+remains above 1.32 V is the island coupled 20 to 25 mV below VSSA by pin
+steps in hold, sample_b 19 mV below VSSA at turn-on, and cb a turn-off step
+above a pin at VDDA; VDDA itself rings to 1.3204 V behind its 50 Ohm source.
+The tracking error rose by about half at every corner (0.033 to 0.049 LSB
+at tt, 0.034 to 0.050 LSB at ff_hot) and the power by 5 to 7 %, so the
+change is not in the product. With three redesigns recorded, the row
+bootstrap_device_voltage stays in signoff/pending with the product's
+1.371 V and the best attempt's 1.343 V.
+
 3.4 Junction areas
 -------------------
 
