@@ -1006,3 +1006,157 @@ the VMC charge sourced a conversion 350 to 437 fC), twelve conversions
 residual over ten samples at most 0.071 LSB. The sine record was also
 split from eight segments to sixteen between the two runs, so the SNDR
 change is not set down to the switch alone.
+
+7. Model
+========
+
+7.1 Block runs
+--------------
+
+The model (model/adc.py, model/instances.py) takes its parameters at each
+corner from its own block runs (benches/model_blocks.py), made every time
+the model bench or the twelve-conversion bench runs. benches/model_dac.py
+reads every MIM of the extracted array from the netlist that signoff gives,
+measures the corner's MIM area and edge capacitance with a 1 MHz AC run of
+two cap_cmim sizes, and steps the 8 Cu bit, the 1 Cu bit and the LSB
+segment with the sampling switches, the comparator in reset and every
+switch cell attached (benches/dac_steps.sp) at trim codes 0, 8 and 15. The
+two-node charge equations of the architecture, section 5, then give each
+side's top-plate parasitic Cpt and VL parasitic, and the 8 Cu step computed
+from them agrees with the transistors within 0.03 LSB differential. The VL
+parasitic falls from about 38.4 fF at code 0 to 32 fF at code 15, because
+an open Ct returns its bottom plate, with its wiring, to VL; the model
+takes that as 4.3 % of each closed Ct leaving VL. benches/model_switch.py
+fits the sampling switch's held value against the input at the sampling
+instant (25 sine conversions and an 11-step ramp, kit buffers on SAMPLE):
+only the offset (-4 to -8.8 mV on each side, cancelled differentially)
+and a delay of 1.6 to 2.0 ns matter, and the fit leaves 0.009 to 0.016 LSB
+rms. It measures the droop of held plates at seven levels over 4.2 us, the
+comparator's threshold by bisection after a low and after a high decision,
+its offset spread from the kit's Pelgrom coefficients on the drawn sizes
+(sg13g2_lv_nmos_delvto_mm 3.9 mV um, pmos 2.2 mV um, with the current
+factors; 10.1 mV sigma, 8.7 mV of it the input pair), and its noise with
+the comp_noise deck's .noise estimate. The two modules take about a CPU
+minute each at every corner.
+
+7.2 Route loads missing from the DAC block run
+----------------------------------------------
+
+The first model codes of the twelve inputs at tt differed from the
+transistors by up to 2 LSB at the ends, a gain error of 0.3 % (full scale
+0.9687 V in the model, 0.9653 V on transistors; signoff sim twelve at tt,
+build/work/twelve_tt). Stepping bit 8 from pins at 0.05 and 0.95 V gave the
+same step as from VMC within 0.002 %, and clocking the comparator between
+steps moved the differential step by 15 uV, so neither the top plate's
+large-signal capacitance nor kickback was the cause. The DAC block run
+instantiated the cells directly and missed the top level's route loads
+(design review, finding R21): 4 fF on each top plate is 0.36 % of the
+capacitance that a top-plate step sees. benches/dac_steps.sp and
+benches/trim.sp now carry the same route loads, and
+tests/test_route_loads.py fails if either differs from the top level. With
+them the model's codes at tt differ from the same transistor codes by at
+most 1 LSB (one code of twelve).
+
+7.3 Comparator memory at ss_cold
+--------------------------------
+
+At ss_cold the comparator's threshold depends on its previous decision:
++0.65 mV after a low decision and -0.05 mV after a high one (model_switch
+runs, with the step cap at 1 ns and at 0.2 ns alike); at tt and ff_hot both
+lie within the 20 uV of the bisection. The model carries both thresholds.
+The memory sets the DNL at ss_cold: dnl_p99_lsb reads 0.62 LSB there
+against 0.45 and 0.38 LSB at tt and ff_hot at 1.08 V. Its cause in the
+circuit was not found.
+
+7.4 Hold droop near VSSA
+------------------------
+
+A plate held near 0 V at ff_hot leaks upward at about 2.7 kV/s (1.3 mV in
+0.5 us; 11 mV over 4.2 us if it stayed there), 0.7 mV at 0.1 V, and under
+60 uV from 0.25 V up; the leak follows the plate's own voltage, not the
+pin. The model takes a droop rate against the plate's present voltage, so
+a plate leaks only until the DAC moves it. At ff_hot the droop gives 0.05 %
+of the noise and distortion power of the sndr_p1_db instance at 1.32 V and
+0.01 % at 1.08 V: the -1 dBFS sine reaches 0.054 V on a pin only at its
+peaks, and the first DAC step lifts the lower plate by 0.25 V half a period
+after the sample. This is the model's hold-leakage term and its SNDR at
+ff_hot that design review finding R9 asks for.
+
+7.5 Figures
+-----------
+
+The table below gives the model bench's figures at each corner (signoff
+sim model at each corner, build/work/model2_CORNER; schematic switches and
+comparator, extracted array). The shares are of the noise and distortion
+power of the sndr_p1_db instance, each from a run with that source alone;
+a share under about 1 % is within the spread of the quantisation pattern.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sndr_p1_db (median, worst), dB
+     - 59.19 (60.15, 58.34)
+     - 58.35 (59.10, 57.69)
+     - 58.87 (60.00, 58.04)
+   * - dnl_p99_lsb at 1.08 V (median, worst), LSB
+     - 0.450 (0.198, 0.482)
+     - 0.616 (0.454, 0.713)
+     - 0.384 (0.156, 0.448)
+   * - Kept trim codes
+     - 7 and 8
+     - 7 and 8
+     - 7 and 8
+   * - Shares: quantisation, mismatch, comparator noise, kT/C, %
+     - 63.7, 24.8, 9.9, 1.6
+     - 64.4, 26.2, 8.2, 1.2
+     - 60.9, 22.7, 13.4, 2.0
+   * - Cpt of TOPP and TOPN, fF
+     - 28.8, 37.0
+     - 29.4, 37.5
+     - 28.3, 36.5
+   * - Comparator noise (.noise estimate), offset sigma, mV
+     - 0.220, 10.08
+     - 0.187, 10.09
+     - 0.257, 10.33
+
+TOPN carries about 8 fF more than TOPP; with the 4 fF route load it stands
+2.5 fF above the 35 fF budget of design review finding R2 at ss_cold, where
+the full scale still reads 0.967 V on transistors. The full scale in the
+model follows the sum of both sides, so the budget binds on that sum.
+
+7.6 Planted circuit fault
+-------------------------
+
+The planted fault tests/faults/circuit_boost_capacitor_small.patch draws the
+boost capacitor at the compensation capacitor's 4.8 um side. On a copy of
+the tree, the model bench at tt (signoff sim) read sndr_p1_db 58.87 dB at
+1.2 V, barely moved, but at 1.08 V the tracking fit left 7.1 LSB rms, the
+SNDR fell to 32.8 dB and dnl_p99_lsb to 1.0 LSB (missing codes), so the
+fault is entered against the dnl row, which runs at 1.08 V at every corner.
+The switch's gate boost falls with the supply, which is why the fault hides
+at 1.2 V.
+
+8. Routed logic
+===============
+
+flow/run_flow.sh takes rtl/sar_ctrl.sv through the stock OpenROAD flow of
+the ihp-sg13g2 platform (CORNERS = slow fast, the SystemVerilog read by the
+flow's slang front end) to 243 cells, 3687 um2, on a 128.6 um square die,
+and times each Liberty corner alone with a 5 % derate (flow/timing.tcl). The
+constraints give the logic 10 ns of each half period at its ports. The flow
+bench (signoff sim flow, about 2 minutes on two cores) read a worst setup
+slack of 8.58 ns (slow, 1.08 V, 125 C; fast 9.40 ns), a worst hold slack of
+0.125 ns (fast, 1.32 V, -40 C; slow 0.295 ns), and no routing or antenna
+violation and no unrouted net. The routed netlist then runs in the logic
+bench on the kit's cell models without delays, with no failure and no
+unknown output after reset. OpenROAD's report_power at typical, 1.2 V and
+25 C, with CLK toggling twice a period, COMP 0.5 times and PD static, gives
+13.8 uW at 2.4 MHz, 56 % of it in the registers and 19 % in the clock tree;
+the stock synthesis gives each falling-edge register its own clock
+inverter (38 in all). That is an estimate from propagated activity, not
+from a recording of the bench's switching, and it lies outside the analog
+power row, but it is 4.6 times the analog limit.

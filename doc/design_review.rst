@@ -43,7 +43,8 @@ built yet says so, and its row in signoff/pending stays open until it is.
        (dummy_switch), and the logic drives DMP or DMN, never both.
      - The logic bench checks that the dummy moves on one side only. The
        twelve-conversion bench converts on transistors at every corner. The
-       model test that all 1024 codes appear is not built yet (model open).
+       model test tests/test_model.py checks that all 1024 codes appear on
+       a ramp and that half of them vanish with a dead dummy.
    * - R2
      - Top-plate sampling charges the top-plate parasitic Cpt to the input
        while the DAC steps are divided by it, so the full scale shrinks to
@@ -54,8 +55,10 @@ built yet says so, and its row in signoff/pending stays open until it is.
        twelve-conversion sweep spans +-0.90 V.
      - The twelve-conversion bench prints full_scale_v and the codes at
        +-0.90 V at every corner, and the datasheet states the full scale
-       that the transistors reach. The model test of the last transition
-       against 0.90 V plus the comparator offset is not built yet.
+       that the transistors reach. A model test reads the model bench's
+       parameters of each corner (tests/cases) and checks that the last
+       transition lies above 0.90 V plus the systematic threshold and
+       2.576 sigma of the untrimmed offset spread.
    * - R3
      - Device capacitance on the top plate is in no netlist capacitor, so a
        model that takes the DAC gain from the netlist misses the end codes
@@ -63,8 +66,10 @@ built yet says so, and its row in signoff/pending stays open until it is.
      - Serious
      - The model takes the whole top-plate capacitance and the LSB-segment
        weight from a transistor block run at the same corner.
-     - Open: the model and its block run are not built yet, and the
-       model_agreement row stands in signoff/pending.
+     - The model bench's DAC block run (section 7, finding M1). The
+       twelve-conversion bench prints model_diff_lsb at every corner, and a
+       model test checks that 5 fF more on each top plate moves the last
+       transition inward by the computed 2.1 LSB within 5 %.
    * - R4
      - The bridge error appears beside each b6 threshold (codes 575 and 576)
        as 31 (1 - r) LSB and only as 1/31 of that at odd multiples of 32
@@ -76,7 +81,9 @@ built yet says so, and its row in signoff/pending stays open until it is.
      - The trim bench runs the procedure (model/trim.py) on transistors at
        ss_cold over 10 mismatch samples; tests/test_trim.py checks the sign,
        the coefficient and the choice in both orders. The model test with
-       the trim three codes below balance is not built yet.
+       the trim three codes below balance (code 4 of the architecture's
+       array, balanced at 7.5) reads -0.87 LSB at codes 575 and 576 and
+       0.027 LSB at code 544 (tests/test_model.py).
    * - R5
      - 65 conversions of the whole converter cost 31 to 126 CPU minutes in
        one transient, beyond the 30-minute aim and near the CI limit.
@@ -102,7 +109,10 @@ built yet says so, and its row in signoff/pending stays open until it is.
        not two, and mismatch after trim adds 0.47 mV rms, not 0.3 mV.
      - Minor
      - Numbers corrected; the SNDR budget is 57.5 dB at -1 dBFS.
-     - Open: the model's SNDR and DNL rows are not built yet.
+     - The model bench's sndr and dnl rows at every corner, with each error
+       source's share at the sndr_p1_db instance (design notes, section
+       7.5): mismatch after trim is 23 to 26 % of the noise and distortion
+       power, against the budget's 31 %.
 
 3. Risks left to the corner runs
 ================================
@@ -165,7 +175,11 @@ extracted, unless the row says otherwise.
        at the pin levels and a plate near 0 V still leaks: with the pins
        at 0 and 1.0 V, 0.71 LSB nominal and 0.65 to 1.06 LSB in five
        samples over the 417 ns of the first comparison (1.17 to 1.41
-       before); at 0.05 and 0.95 V, 0.17 LSB nominal. Partly open. A first
+       before); at 0.05 and 0.95 V, 0.17 LSB nominal. The model takes a
+       droop rate against each plate's present voltage from its own block
+       run; at ff_hot it gives 0.05 % of the noise and distortion power of
+       the sndr_p1_db instance, whose SNDR is 58.87 dB (design notes,
+       section 7.4), so the early leak is closed by the model. A first
        T-switch, with its middle node at the higher pin, put up to 1.49 V
        on its middle-node devices and was not adopted.
      - The bootstrap_hold bench (hold_leak_lsb and early_droop_lsb) at
@@ -178,7 +192,7 @@ extracted, unless the row says otherwise.
      - Serious
      - VDDD carries the same voltage as VDDA within 50 mV. Every corner
        sets them equal.
-     - The datasheet, section 2.
+     - The datasheet, section 3.
    * - R11
      - An open trim capacitor's bottom plate floats, goes below ground with
        VL and lets the off trim switch conduct, moving about 9 fC onto VL
@@ -217,7 +231,10 @@ extracted, unless the row says otherwise.
        sits between the boosted gate and ground. At ff_hot the worst device
        sees 1.339 V with the pins within full scale and 1.371 V with a pin
        at -0.05 V, and at ss with fast passives and 1.32 V it sees 1.40 V
-       (1.39 V with the T-switch of finding R9). Partly open.
+       (1.39 V with the T-switch of finding R9). Partly open after three
+       redesigns; the third reached 1.343 V at ff_hot at block level, with
+       the tracking error up by half, and is not in the product (design
+       notes, section 3.3).
      - The bootstrap bench prints max_vgs_v, max_vgd_v, max_vds_v and
        max_full_scale_v at every corner and at the crossings.
    * - R15
@@ -297,8 +314,12 @@ that covers it now.
      - Until the first DAC step the top plates stand at the pin levels, and
        a plate near 0 V leaks through the output device (finding R9).
      - Minor
-     - Open; the output device is the smaller of the two for this reason.
-     - The bootstrap_hold bench prints early_droop_lsb.
+     - The output device is the smaller of the two for this reason. The
+       model carries the leak as a droop rate against the plate voltage,
+       and its share of the noise and distortion power at ff_hot is 0.05 %
+       (design notes, section 7.4).
+     - The bootstrap_hold bench prints early_droop_lsb; the model bench at
+       ff_hot prints share_droop_pct.
    * - T5
      - The tracking error at tt and ff_hot rose from 0.012 to 0.033 LSB,
        almost all of it in the first conversion of the bench's record; the
@@ -419,3 +440,101 @@ run that covers it now.
        The clean-clone .ci/run took 86.7 minutes.
      - The timing bench's CPU seconds, time points and device share, and
        the clean-clone CI wall time (design notes, sections 1.7 and 6).
+
+7. Review of the model, the routed logic and the datasheet
+==========================================================
+
+The model, its block runs, the flow of the logic and the last two planted
+faults changed what the project measures, so they were reviewed as the
+plan was: each finding below comes from a run named in it, and the table
+gives its failing case, its severity, the fix or the reason for none, and
+the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model's DAC block run instantiated the cells without the top
+       level's route loads, so its top plates carried 4 fF less than the
+       converter's. The model's codes of the twelve inputs at tt missed the
+       transistors' by 2 LSB at the ends (a 0.3 % gain error), failing the
+       1 LSB model_agreement row. The trim bench missed the same loads.
+     - Serious
+     - The DAC block run and the trim bench carry the top level's route
+       loads (design notes, section 7.2).
+     - tests/test_route_loads.py fails if either bench's route loads differ
+       from the top level's. The twelve-conversion bench prints
+       model_diff_lsb at every corner: 1 LSB at tt after the fix (signoff
+       sim twelve at tt, model from build/work/model_dac_route).
+   * - M2
+     - At ss_cold the comparator's threshold moves with its previous
+       decision, +0.65 mV after a low and -0.05 mV after a high one; a
+       model with one threshold would read the DNL low.
+     - Minor
+     - The model carries a threshold after each decision, measured by its
+       own block run; the cause in the circuit is not found.
+     - The model bench's dnl row at ss_cold and 1.08 V: dnl_p99_lsb 0.62
+       LSB against 0.45 at tt (design notes, section 7.3).
+   * - M3
+     - The untrimmed comparator offset has a sigma of 10.1 mV (kit Pelgrom
+       coefficients on the drawn sizes, 8.7 mV of it the input pair), so
+       the 99 % instance's codes sit 13 LSB off centre and its reach on one
+       side shrinks by 26 mV.
+     - Minor
+     - None in the circuit: a fully differential SAR keeps its linearity
+       under an offset, and the datasheet states the spread. The full-scale
+       check counts the 99 % offset.
+     - The model test of finding R2 at the three corners; the datasheet's
+       offset line.
+   * - M4
+     - TOPN carries about 8 fF more than TOPP, and with its route load it
+       reads 37.5 fF at ss_cold, 2.5 fF above the 35 fF budget of finding
+       R2 for each top plate.
+     - Minor
+     - None yet: the full scale, which follows both plates, reads 0.965 to
+       0.967 V against the 0.96 V that the budget protects. The drawn core
+       must take the difference out of TOPN's wiring.
+     - The model bench prints cpt_p_ff and cpt_n_ff at every corner; the
+       twelve-conversion bench prints full_scale_v.
+   * - M5
+     - The logic draws an estimated 13.8 uW at 2.4 MHz and 1.2 V, 4.6 times
+       the analog power limit, partly from one clock inverter for each
+       falling-edge register (38 in all).
+     - Minor
+     - None: the specification bounds analog power only. The estimate uses
+       propagated activity, and a recording of the bench's switching was
+       not run. The datasheet gives the figure beside the analog power.
+     - The flow bench prints logic_power_uw.
+   * - M6
+     - The RTL's synchroniser runs on rising CLK edges, so the first SAMPLE
+       rise comes 1.5 to 2.5 periods (0.625 to 1.04 us) after PD falls,
+       where the plan said 3.5 periods (1.46 us). The logic bench still
+       allows 3.5.
+     - Minor
+     - None needed: both lie within the 2 us row. The datasheet states the
+       RTL's figure.
+     - The wake bench's wake_start at every corner (0.627 us).
+   * - M7
+     - A boost capacitor drawn at a tenth of its size keeps the SNDR at
+       1.2 V (58.87 dB) and only fails at 1.08 V, where the gate boost
+       falls with the supply.
+     - Minor
+     - The planted fault tests/faults/circuit_boost_capacitor_small.patch
+       is entered against the dnl row, which runs at 1.08 V at every
+       corner.
+     - signoff run's fault check (design notes, section 7.6).
+   * - M8
+     - The benches without a row of their own (timing, comparator,
+       bootstrap, bootstrap_hold and the model's block runs alone) ran at
+       every corner in every signoff run and held cores that the rows
+       needed.
+     - Minor
+     - They live in the records configuration, run by make timing and by
+       signoff sim while designing.
+     - The clean-clone CI wall time (design notes, section 6).
