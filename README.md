@@ -65,7 +65,9 @@ others are from signoff sim runs of each bench at the corners given.
 | vl_reset (own): VL from VMC at the end of sampling | at most 0.05 LSB | 0.000016 LSB | ff_hot | schematic, array extracted | signoff run of .ci/run, lsb_reset |
 | comp_noise (stretch): input-referred noise | at most 0.5 mV | 0.26 mV (0.19 to 0.26) | ff_hot | .noise estimate | signoff run of .ci/run, comp_noise |
 | logic_bench, logic_reset | 0 | 0 | none | Icarus | make check |
-| sndr, sndr_stretch, dnl, model_agreement | model rows | not measured | | model not built | signoff/pending |
+| sndr: SNDR after trim, -1 dBFS sine at 1987/4096 fs, level that 495 of 500 instances meet | at least 54 dB (57 stretch) | 59.19, 58.35, 58.87 dB | tt, ss_cold, ff_hot | model | signoff run of .ci/run, model |
+| dnl: worst \|DNL\| after trim that 495 of 500 instances meet, at 1.08 V | at most 0.8 LSB | 0.450, 0.616, 0.384 LSB | tt, ss_cold, ff_hot | model | signoff run of .ci/run, model |
+| model_agreement: largest code difference on the twelve inputs | at most 1 LSB | «agreement» | tt, ss_cold, ff_hot | model against extracted array | signoff run of .ci/run, twelve |
 | flow_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 8.582 ns (fast 9.403) | slow Liberty, 1.08 V, 125 C | routed, extracted | signoff sim, flow |
 | flow_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.125 ns (slow 0.295) | fast Liberty, 1.32 V, -40 C | routed, extracted | signoff sim, flow |
 | flow_violations: routing, antenna, unrouted nets | 0 | 0 | none | routed | signoff sim, flow |
@@ -81,10 +83,14 @@ pytest, runs `signoff run` on signoff/cdac_array.toml (the drawn array: DRC,
 LVS, extraction and its row) and on signoff/bogbean_sar.toml (the
 converter, four benches at a time, each runner holding a fixed number of
 ngspice processes), and prints signoff/pending. `.ci/run` installs what the checks
-use and calls `make check`.
+use and calls `make check`. In signoff/bogbean_sar.toml the model bench
+makes its own block runs at each corner and then converts on 500 fixed-seed
+mismatch instances, and the flow bench takes the control logic through the
+stock OpenROAD flow (flow/run_flow.sh) and times it.
 
 Records outside CI are make targets: `make timing` runs the four-conversion
-timing bench, `make crossings` each block's shortest bench at the corner
+timing bench, `make model-cases` copies the model bench's parameters of a
+signoff run into tests/cases for the model tests, `make crossings` each block's shortest bench at the corner
 crossings, and `make mismatch` the whole converter with fixed-seed mismatch
 samples, from records/bogbean_sar_records.toml. `python3 doc/plots.py`
 redraws the datasheet's plots after a signoff run, and `make layout-png` the
@@ -101,7 +107,8 @@ The project needs these tools:
   Verilog.
 - OpenROAD-flow-scripts at /opt/orfs/flow (or $FLOW_HOME) with its
   Yosys and OpenROAD, for the flow bench.
-- Python 3 with numpy and pytest; doc/plots.py also needs matplotlib.
+- Python 3 with numpy and pytest; doc/plots.py and doc/diagrams.py also
+  need matplotlib.
 
 ## 4. Repository
 
@@ -115,7 +122,7 @@ The repository holds the folders below.
 | rtl/ | Conversion control and its d_cosim wrapper |
 | flow/ | Stock-flow configuration, constraints and timing script of the control |
 | benches/ | ngspice decks and the scripts that run and read them |
-| model/ | Code files, SNDR, fit error, DNL and the trim procedure |
+| model/ | Behavioural model of the converter, its instances, the trim procedure, code files and measures |
 | signoff/ | Configuration, the locked limits and the pending list |
 | tests/ | pytest cases, test inputs (cases/), planted faults (faults/) and the logic bench (logic/) |
 | doc/ | Datasheet, design review, design notes and plots |
