@@ -13,8 +13,10 @@ bogbean-sar: 10-bit 200 kS/s differential SAR ADC
 
 bogbean-sar is a 10-bit, 200 kS/s fully differential successive-approximation
 ADC hard macro on IHP SG13G2, built for a wearable biopotential acquisition
-chip. Every figure in this datasheet comes from ngspice on the kit's
-transistor models. The switches, the comparator and the logic's kit cells are
+chip. Its figures come from ngspice on the kit's transistor models, from a
+Python model whose parameters come from transistor block runs at the same
+corner, and from the stock OpenROAD flow of the logic; section 6.1 says
+which is which. The switches, the comparator and the logic's kit cells are
 schematics with estimated wire loads. The C-DAC array is drawn as one
 common-centroid array of both sides (figure 4), and every whole-converter
 figure simulates its capacitance-only extraction. Each figure names the run
@@ -37,15 +39,20 @@ The headline figures are these:
   offset and gain fit at every corner (transistors, extracted array; signoff
   run of .ci/run, twelve).
 - A split C-DAC with a 4-bit static bridge trim, which leaves a bridge
-  residual of at most 0.047 LSB in ten mismatch samples at ss_cold
+  residual of at most 0.084 LSB in ten mismatch samples at ss_cold
   (transistors, extracted array; signoff run of .ci/run, trim).
 - A power-down current of 39.2 nA at ff_hot, the worst of four input-pin
   conditions (transistors, extracted array; signoff run of .ci/run, wake).
 - A wake from power-down to the first sampling phase in 0.627 us at every
   corner (transistors, extracted array; signoff run of .ci/run, wake).
 
-The model figures of the specification, SNDR and DNL over 500 mismatch
-instances, are not measured yet. Section 8 lists them.
+- An SNDR after trim of at least 58.35 dB at every corner for 495 of 500
+  mismatch instances, and a worst DNL of at most 0.62 LSB at 1.08 V for 495
+  of 500 (model; signoff run of .ci/run, model).
+- Control logic of 243 cells on sg13g2_stdcell through the stock
+  OpenROAD flow, with 8.58 ns of setup and 0.125 ns of
+  hold slack at the slow and fast corners (routed; signoff run of .ci/run,
+  flow).
 
 2. Block diagram
 ================
@@ -303,115 +310,250 @@ converter wakes as section 4 describes.
 6. Characteristics
 ==================
 
-The table below gives each figure of the specification with its limit,
-the figure measured and the run that made it. Every transistor figure
-comes from the schematic switches, comparator and kit cells with the
-drawn array extracted (capacitance only). The figures named "signoff run
-of .ci/run" come from the clean-clone run of .ci/run with the power-down
-clamp, the wider VMC gates, the control buffers and the route loads (design
-notes, section 6); the array's own row comes from the signoff run
-of its configuration in the same CI run. Rows whose bench is not built yet are listed in section
-8.
+6.1 Sources of the figures
+--------------------------
+
+Every figure below says where it comes from. "Transistors, extracted array"
+is ngspice on the kit's devices with the schematic switches, comparator and
+kit cells and the drawn C-DAC array extracted with capacitance only.
+"Schematic" is a block bench on the schematic. "Model" is the Python model
+(model/), whose parameters come from its own block runs at the same corner
+on the extracted array and the schematic blocks (design notes, section 7),
+over 500 fixed-seed mismatch instances. "Routed" is the stock OpenROAD flow
+of the logic. The figures named "signoff run of .ci/run" come from the
+clean-clone run of .ci/run of design notes, section 6; those named "signoff
+sim" from the run folder given.
+
+Capacitor errors in the model are taken after trim: each instance is
+trimmed by the product's procedure (section 5.3) on its own weights before
+it converts. The comparator offset is untrimmed. Its spread is 10.1 mV
+sigma at tt (10.1 mV at ss_cold, 10.3 mV at ff_hot), from the kit's
+Pelgrom coefficients on the drawn sizes, 8.7 mV of it the input pair; it
+shifts the codes by up to 13 LSB at the 99 % instance but does not change
+the SNDR or the DNL, and the full-scale check counts it (design review,
+finding M3). The comparator noise is a .noise estimate of the preamplifier
+frozen at mid-integration, integrated over the integrator's noise
+bandwidth, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The macro has no feedback amplifier and no
+self-biased block, so no stability or start-up row applies.
+
+6.2 Table of rows
+-----------------
+
+The table below gives every row of the specification and of the project's
+own rows with its limit, the figure, the corner, the source and the run.
+Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 16 12 24
+   :widths: 30 12 16 12 12 18
 
-   * - Figure
+   * - Row and figure
      - Limit
      - Measured
      - Corner
-     - Run (extracted array)
-   * - SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
+     - Source
+     - Run
+   * - sndr: SNDR after trim, -1 dBFS sine at 1987/4096 fs, level that 495 of 500 instances meet
      - at least 54 dB
-     - 60.44 dB
-     - tt
-     - signoff run of .ci/run, sine
-   * - Analog power at 200 kS/s (VDDA 0.327, VREFP 0.173, VREFN 0, VMC 0.004 uW)
-     - at most 3 uW
-     - 0.504 uW
-     - tt
-     - signoff run of .ci/run, sine
-   * - Twelve conversions from -0.90 to +0.90 V, worst error after offset and gain fit
+     - 59.19 / 58.35 / 58.87 dB
+     - tt / ss_cold / ff_hot
+     - model
+     - signoff run of .ci/run, model
+   * - sndr_stretch: the same figure
+     - at least 57 dB (stretch)
+     - 59.19 / 58.35 / 58.87 dB
+     - tt / ss_cold / ff_hot
+     - model
+     - signoff run of .ci/run, model
+   * - dnl: worst \|DNL\| after trim that 495 of 500 instances meet, at 1.08 V
+     - at most 0.8 LSB
+     - 0.450 / 0.616 / 0.384 LSB
+     - tt / ss_cold / ff_hot
+     - model
+     - signoff run of .ci/run, model
+   * - model_agreement: largest code difference from the transistors on the twelve inputs
+     - at most 1 LSB
+     - 1 / 1 / 0 LSB
+     - tt / ss_cold / ff_hot
+     - model against transistors
+     - signoff run of .ci/run, twelve
+   * - twelve_conversions: worst error after offset and gain fit, -0.90 to +0.90 V
      - at most 2 LSB
      - 0.43 / 0.42 / 0.00 LSB
      - tt / ss_cold / ff_hot
+     - transistors, extracted array
      - signoff run of .ci/run, twelve
-   * - Full scale from the same fit
+   * - Full scale from the same fit (design review, findings R2 and R21)
      - 0.96 V budgeted
      - 0.965 / 0.967 / 0.963 V
      - tt / ss_cold / ff_hot
+     - transistors, extracted array
      - signoff run of .ci/run, twelve
-   * - +1.1 V and -1.1 V about VMC (pins at -0.05 and 1.05 V), codes
-     - 1023 and 0 (own row)
-     - 1023 and 0
-     - all three
-     - signoff run of .ci/run, twelve
-   * - Bridge DNL at trim code 8, array alone
-     - at most 0.25 LSB (own row)
-     - 0.08 / 0.002 / 0.18 LSB
-     - tt / ss_cold / ff_hot
-     - signoff run of signoff/cdac_array.toml in .ci/run
-   * - Bridge residual at the kept trim code, ten mismatch samples
+   * - main_typical: SNDR, -1 dBFS sine at 96.875 kHz, 64 conversions, trim code 8
+     - at least 54 dB
+     - 60.44 dB
+     - tt
+     - transistors, extracted array
+     - signoff run of .ci/run, sine
+   * - analog_power: VDDA, VREFP, VREFN and VMC at 200 kS/s
+     - at most 3 uW
+     - 0.504 uW
+     - tt
+     - transistors, extracted array
+     - signoff run of .ci/run, sine
+   * - bridge_residual: kept trim code, ten mismatch samples
      - at most 0.25 LSB
-     - 0.047 LSB (0.0003 to 0.047; code 8 in all)
+     - 0.084 LSB (0.001 to 0.084; code 8 in all)
      - ss_cold
+     - transistors, extracted array
      - signoff run of .ci/run, trim
-   * - Power-down current, VDDA, VREFP, VREFN and VMC, worst of four pin conditions
+   * - pd_current: VDDA, VREFP, VREFN and VMC, worst of four pin conditions
      - at most 100 nA
-     - 39.2 nA, both pins at -0.05 V (tt 1.8, ss_cold 0.7)
+     - 39.2 nA, both pins at -0.05 V (tt 1.8)
      - ff_hot
+     - transistors, extracted array
      - signoff run of .ci/run, wake
-   * - Release of PD to the first SAMPLE rise
+   * - wake_start: release of PD to the first SAMPLE rise
      - at most 2 us
-     - 0.627 us
-     - all three
+     - 0.627 us (0.6273 to 0.6275)
+     - tt / ss_cold / ff_hot
+     - transistors, extracted array
      - signoff run of .ci/run, wake
-   * - First code after release against the settled code
+   * - wake_first_code: first code after release against the settled code
      - at most 1 LSB
      - 0 LSB
-     - all three
+     - tt / ss_cold / ff_hot
+     - transistors, extracted array
      - signoff run of .ci/run, wake
-   * - Residue of a bit with its VMC gate 4 sigma slow, top plate floating
-     - at most 0.05 LSB (own row)
-     - 0.00003 / 0.017 / 0.0008 LSB
-     - tt / ss_cold / ff_hot
-     - signoff sim, build/work/vmc_settle_final (schematic switches)
-   * - Charge into VREFN on a bit's return to VMC
-     - at most 0.03 fC (own row)
-     - 0.006 / 0.001 / 0.009 fC
-     - tt / ss_cold / ff_hot
-     - signoff run of .ci/run, bp_switch
-   * - VL from VMC at the end of sampling
-     - at most 0.05 LSB (own row)
-     - under 0.0001 LSB
-     - all three
-     - signoff run of .ci/run, lsb_reset
-   * - Comparator input-referred noise (.noise estimate, stretch row)
-     - at most 0.5 mV
+   * - comp_noise: comparator input-referred noise, rms
+     - at most 0.5 mV (stretch)
      - 0.22 / 0.19 / 0.26 mV
      - tt / ss_cold / ff_hot
+     - .noise estimate, schematic
      - signoff run of .ci/run, comp_noise
+   * - over_range (own): +-1.1 V about VMC, codes not clipped to 1023 and 0
+     - 0
+     - 0 / 0 / 0 codes
+     - tt / ss_cold / ff_hot
+     - transistors, extracted array
+     - signoff run of .ci/run, twelve
+   * - bp_return_charge (own): charge into VREFN on a return to VMC
+     - at most 0.03 fC
+     - 0.0059 / 0.0007 / 0.0089 fC
+     - tt / ss_cold / ff_hot
+     - schematic
+     - signoff run of .ci/run, bp_switch
+   * - vl_reset (own): VL from VMC at the end of sampling
+     - at most 0.05 LSB
+     - 1.1e-6 / 6.5e-6 / 1.6e-5 LSB
+     - tt / ss_cold / ff_hot
+     - schematic, extracted array
+     - signoff run of .ci/run, lsb_reset
+   * - vmc_settle (own): residue with each VMC gate 4 sigma slow
+     - at most 0.05 LSB
+     - 2.7e-5 / 0.0172 / 0.00077 LSB
+     - tt / ss_cold / ff_hot
+     - schematic, extracted array
+     - signoff run of .ci/run, vmc_settle
+   * - array_bridge_dnl (own): bridge DNL at trim code 8, array alone
+     - at most 0.25 LSB
+     - 0.08 / 0.002 / 0.18 LSB
+     - tt / ss_cold / ff_hot
+     - extracted array
+     - signoff run of signoff/cdac_array.toml in .ci/run
+   * - logic_bench, logic_reset: failed checks, outputs unknown after reset
+     - 0 and 0
+     - 0 and 0
+     - none (Icarus)
+     - RTL
+     - signoff run of .ci/run, logic
+   * - flow_setup_slack: worst setup slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 8.582 ns (fast 9.403)
+     - slow, 1.08 V, 125 C
+     - routed
+     - signoff run of .ci/run, flow
+   * - flow_hold_slack: worst hold slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.125 ns (slow 0.295)
+     - fast, 1.32 V, -40 C
+     - routed
+     - signoff run of .ci/run, flow
+   * - flow_violations: routing and antenna violations, unrouted nets
+     - 0
+     - 0
+     - none
+     - routed
+     - signoff run of .ci/run, flow
+
+The model's figures at each corner, with the median and worst instance and
+the share of each error source at the instance that sets the SNDR row, are
+in the table below (signoff run of .ci/run, model). The shares are of the
+noise and distortion power, each from a run with that source alone; a share
+under about 1 % lies within the spread of the quantisation pattern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR: sixth lowest, median, worst of 500, dB
+     - 59.19, 60.15, 58.34
+     - 58.35, 59.10, 57.69
+     - 58.87, 60.00, 58.04
+   * - Worst \|DNL\| at 1.08 V: sixth largest, median, worst of 500, LSB
+     - 0.450, 0.198, 0.482
+     - 0.616, 0.454, 0.713
+     - 0.384, 0.156, 0.448
+   * - Trim codes kept, and the sixth largest bridge residual, LSB
+     - 7 and 8, 0.113
+     - 7 and 8, 0.113
+     - 7 and 8, 0.108
+   * - Shares at the SNDR row's instance: quantisation, capacitor mismatch after trim, comparator noise, kT/C, %
+     - 63.7, 24.8, 9.9, 1.6
+     - 64.4, 26.2, 8.2, 1.2
+     - 60.9, 22.7, 13.4, 2.0
+   * - Shares of tracking error and hold droop, %
+     - under 0.1, under 0.1
+     - under 0.1, under 0.1
+     - 0.9, 0.05
+   * - Comparator noise (.noise estimate), mV rms
+     - 0.220
+     - 0.187
+     - 0.257
+   * - Comparator offset sigma, untrimmed (kit Pelgrom coefficients), mV
+     - 10.08
+     - 10.09
+     - 10.33
+   * - Top-plate parasitic of TOPP and TOPN from the block run, fF
+     - 28.8, 37.0
+     - 29.4, 37.5
+     - 28.3, 36.5
 
 The full scale that the extracted array reaches with the estimated route
-loads of 4 fF on each top plate, 0.963 to 0.967 V, stays above the 0.96 V
-that the top-plate budget of the plan's design review allows (finding R2),
-1.0 V x 16 Cu / (15 Cu + 15/16 Ca + Cpt) with Cpt at most 35 fF.
+loads of 4 fF on each top plate stays above the 0.96 V that the top-plate
+budget of the plan's design review allows (finding R2),
+1.0 V x 16 Cu / (15 Cu + 15/16 Ca + Cpt) with Cpt at most 35 fF. TOPN
+carries about 8 fF more than TOPP, 37.5 fF with its route load at ss_cold
+(design review, finding M4); the full scale follows both plates.
 
-The comparator noise is a .noise estimate of the preamplifier frozen at
-mid-integration, integrated over the integrator's noise bandwidth, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient. The integration time and the firing voltage come from a
-transient of the comparator in the same deck.
+6.3 Power
+---------
 
-The power section of the sine bench prints, beside the net power of each
-supply that the row uses, the charge that each reference draws, sources and
-takes back in a conversion, integrated on the solver's own time points.
-VMC sources charge while the bottom plates return to it and takes charge
-back while they leave it, so its net figure alone understates how hard it
-is worked; it also charges the middle nodes of the two sampling switches at
-each sampling phase. The table below gives the charge of one conversion at
-tt from the same sine record (signoff run of .ci/run, extracted array).
+The analog power row takes, for each supply, |V x mean current| over the
+64-conversion sine record at tt: VDDA 0.327 uW, VREFP 0.173 uW, VREFN 0 and VMC 0.004 uW, 0.504 uW in all against 3 uW. Beside it, the sine bench
+prints the charge that each reference draws, sources and takes back in a
+conversion, integrated on the solver's own time points. VMC sources charge
+while the bottom plates return to it and takes charge back while they
+leave it, so its net figure alone understates how hard it is worked; it
+also charges the middle nodes of the two sampling switches at each
+sampling phase. The table below gives the charge of one conversion at tt
+from the same record (signoff run of .ci/run, sine; transistors, extracted
+array).
 
 .. list-table::
    :header-rows: 1
@@ -434,30 +576,53 @@ tt from the same sine record (signoff run of .ci/run, extracted array).
      - 443.5 fC
      - 404.6 fC
 
+The logic runs on VDDD and is outside the analog row. OpenROAD's
+report_power of the routed logic at typical, 1.2 V and 25 C, with CLK
+toggling twice a period, COMP 0.5 times a period and PD static, estimates
+13.8 uW at 2.4 MHz (signoff run of .ci/run, flow; routed). The
+estimate comes from propagated activity, not from a recording of the
+bench's switching. The routed logic has 243 cells of 3687 um2 on a 128.6 um square die.
+
 7. Plots
 ========
 
-Figure 1 is the spectrum of the 64-conversion sine record at tt, figure 2
-the error of the twelve conversions after the offset and gain fit at each
-corner, and figure 3 the bridge DNL by trim code at ss_cold. doc/plots.py
-makes them from the run folder of a signoff run; figures 1 to 3 come from
-the clean-clone run of .ci/run of section 6, on the extracted array. Figure 4 is the drawn
-array, made from its GDS by layout/cdac_array_png.py.
+doc/plots.py draws figures 1, 2, 3, 7, 8 and 9 from the run folder of the
+clean-clone signoff run of .ci/run (design notes, section 6), and
+layout/cdac_array_png.py draws figure 4 from the array's GDS.
 
 .. figure:: sine_spectrum.png
 
-   Figure 1. Sine record at tt, 64 conversions (signoff run, extracted
-   array).
+   Figure 1. Spectrum of a -1 dBFS sine at tt: the transistors' 64
+   conversions near 96.875 kHz (sine bench, extracted array) and the
+   model's 4096 conversions at 1987/4096 fs of the instance that sets the
+   SNDR row (model bench).
 
 .. figure:: twelve_error.png
 
-   Figure 2. Twelve-conversion error after fit (signoff run, extracted
-   array).
+   Figure 2. Twelve-conversion error after fit at each corner (twelve
+   bench, transistors, extracted array).
 
 .. figure:: trim_dnl.png
 
-   Figure 3. Bridge DNL by trim code, ss_cold, 10 mismatch samples (signoff
-   run, extracted array).
+   Figure 3. Bridge DNL by trim code at ss_cold, ten mismatch samples (trim
+   bench, transistors, extracted array).
+
+.. figure:: model_dnl.png
+
+   Figure 7. DNL and INL of the instance that sets the DNL row at 1.08 V at
+   each corner (model bench). At ss_cold the comparator's threshold after a
+   low decision lies 0.7 mV above its threshold after a high one (design
+   notes, section 7.3), which gives the alternating pattern.
+
+.. figure:: model_sndr.png
+
+   Figure 8. SNDR after trim of the 500 mismatch instances at each corner
+   (model bench).
+
+.. figure:: power.png
+
+   Figure 9. Analog power by supply and the charge of each reference a
+   conversion at tt (sine bench, transistors, extracted array).
 
 .. figure:: cdac_array_layout.png
 
@@ -468,8 +633,8 @@ array, made from its GDS by layout/cdac_array_png.py.
 8. Open items
 =============
 
-The items below are not met or not measured yet, and stand in
-signoff/pending with their reasons.
+The items below are not met, and stand in signoff/pending with their
+reasons and best figures.
 
 .. list-table::
    :header-rows: 1
@@ -477,22 +642,11 @@ signoff/pending with their reasons.
 
    * - Item
      - State
-   * - SNDR and DNL over 500 mismatch instances (model)
-     - The Python model is not built yet.
-   * - Model against transistors on the twelve-conversion bench
-     - Waits for the model.
-   * - Routed logic: setup and hold slack, violations
-     - The stock-flow script is not built yet.
-   * - Planted faults in the model and the logic
-     - Not built yet; the circuit fault (bp_return_charge) and the layout
-       fault (LVS of the array) are caught.
-   * - Device voltages of the bootstrap switch (design review R14)
-     - 1.371 V at ff_hot with a pin at -0.05 V, and 1.39 V and 1.37 V at the
-       crossings at 1.32 V, above 1.32 V.
-   * - Hold leakage of the sampling switch (design review R9)
-     - Stopped in hold by the T-switch (at most 0.0011 LSB in five mismatch
-       samples at ff_hot); before the first DAC step a plate near 0 V still
-       leaks 0.65 to 1.06 LSB at ff_hot with the pins at 0 and 1.0 V.
-   * - CPU cost of the whole converter (design review R25)
-     - Not halved: three recorded attempts on the simulator's tolerances
-       either stopped on a timestep or moved codes, and none is kept.
+   * - Device voltages of the bootstrap switch (design review, finding R14)
+     - 1.371 V at ff_hot with a pin at -0.05 V (1.339 V with the pins within
+       full scale), and 1.39 V and 1.37 V at the crossings at 1.32 V, above
+       1.32 V. Three redesigns are recorded; the best reached 1.343 V at
+       ff_hot at block level with half again the tracking error, and is not
+       in the product (design notes, section 3.3).
+   * - CPU cost of the whole converter (design review, finding R25)
+     - Not halved: three recorded attempts on the simulator's tolerances either stopped on a timestep or moved codes, and none is kept. The clean-clone .ci/run took 104 minutes on 8 cores against the architecture's aim of 30 (design notes, sections 1.7 and 6).

@@ -944,6 +944,29 @@ previous code in any sample.
 6. Continuous integration
 =========================
 
+The run of .ci/run on a clean clone of 5a20377, the commit with the model,
+the routed logic and the four planted faults, with an empty HOME, took
+104 minutes of wall time on 8 cores. signoff/cdac_array.toml ended SIGNOFF PASS, with its planted layout fault caught by LVS, and signoff/bogbean_sar.toml ended SIGNOFF PASS, with its three planted faults caught (331 s): all 19 rows were met at every corner, over the ten trim samples and at 1.08 V for the DNL row (the spec check took 5873 s), and signoff/pending holds only bootstrap_device_voltage and simulation_cost, which are not rows of the configuration. The model bench
+ran at each corner at its own supply and at 1.08 V, the twelve-conversion
+bench made the model's block runs after its transistor segments, and the
+benches without a row of their own no longer ran (design review, finding
+M8). The sine record, sixteen segments of four conversions on four ngspice processes, ran for 79 minutes and set the wall time; the twelve-conversion bench at ss_cold reran one segment after a timestep stop (fallback_runs = 1), and no other bench needed a rerun. The architecture's aim of at most 30 minutes on 8 cores
+(section 11) is not met, and the
+row simulation_cost in signoff/pending stays open with this figure.
+
+Two earlier clean-clone runs of this work were stopped. The first, of
+0279fc4, ran for 68 minutes beside two more twelve-conversion runs of the
+same work, which held four more ngspice processes; its twelve-conversion
+bench at ss_cold passed its 60-minute time-out in the model's block runs,
+after its transistor codes were in. The bench now has 120 minutes. The
+second, of 3d03e57, was stopped after 3 minutes because signoff/pending
+still held the model_agreement row, which that run's first try had met at
+tt and ff_hot (1 and 0 LSB) and the model's stored parameters met at
+ss_cold (1 LSB).
+
+Earlier runs
+------------
+
 The run of .ci/run on a clean clone of the commit with the power-down
 clamp, the wider VMC gates, the control buffers and the route loads, with
 an empty HOME, took 86.7 minutes of wall time (5200 s) on 8 cores, against

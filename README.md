@@ -43,10 +43,12 @@ whole-converter bench simulates its C-only extraction.
 The table below holds the figure of each row of the specification and of
 the project's own rows. Every transistor figure comes from the schematic
 switches, comparator and kit cells with the drawn C-DAC array extracted
-(capacitance only). The figures named "signoff run of .ci/run" are from the
-clean-clone run of .ci/run with the power-down clamp, the wider VMC gates,
-the control buffers and the route loads (design notes, section 6); the
-others are from signoff sim runs of each bench at the corners given.
+(capacitance only). Model figures come from the Python model with its
+parameters from its own block runs at the same corner. The figures named
+"signoff run of .ci/run" are from the clean-clone run of .ci/run of the
+commit with the model, the routed logic and the four planted faults
+(design notes, section 6); the others are from signoff sim runs of each
+bench at the corners given.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -55,7 +57,7 @@ others are from signoff sim runs of each bench at the corners given.
 | twelve_conversions: worst error after offset and gain fit | at most 2 LSB | 0.43, 0.42, 0.00 LSB | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | Full scale from the same fit (design review R2 and R21) | 0.96 V budgeted | 0.965, 0.967, 0.963 V | tt, ss_cold, ff_hot | extracted array | signoff run of .ci/run, twelve |
 | over_range (own): +-1.1 V about VMC, codes not clipped | 0 | 0 (1023 and 0) | all three | extracted array | signoff run of .ci/run, twelve |
-| bridge_residual: kept trim code, ten mismatch samples | at most 0.25 LSB | 0.047 LSB (0.0003 to 0.047, code 8 in all) | ss_cold | extracted array | signoff run of .ci/run, trim |
+| bridge_residual: kept trim code, ten mismatch samples | at most 0.25 LSB | 0.084 LSB (0.001 to 0.084, code 8 in all) | ss_cold | extracted array | signoff run of .ci/run, trim |
 | pd_current: worst of four pin conditions | at most 100 nA | 39.2 nA (both pins at -0.05 V) | ff_hot | extracted array | signoff run of .ci/run, wake |
 | wake_start: release to first SAMPLE rise | at most 2 us | 0.627 us | all three | extracted array | signoff run of .ci/run, wake |
 | wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | extracted array | signoff run of .ci/run, wake |
@@ -67,10 +69,10 @@ others are from signoff sim runs of each bench at the corners given.
 | logic_bench, logic_reset | 0 | 0 | none | Icarus | make check |
 | sndr: SNDR after trim, -1 dBFS sine at 1987/4096 fs, level that 495 of 500 instances meet | at least 54 dB (57 stretch) | 59.19, 58.35, 58.87 dB | tt, ss_cold, ff_hot | model | signoff run of .ci/run, model |
 | dnl: worst \|DNL\| after trim that 495 of 500 instances meet, at 1.08 V | at most 0.8 LSB | 0.450, 0.616, 0.384 LSB | tt, ss_cold, ff_hot | model | signoff run of .ci/run, model |
-| model_agreement: largest code difference on the twelve inputs | at most 1 LSB | «agreement» | tt, ss_cold, ff_hot | model against extracted array | signoff run of .ci/run, twelve |
-| flow_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 8.582 ns (fast 9.403) | slow Liberty, 1.08 V, 125 C | routed, extracted | signoff sim, flow |
-| flow_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.125 ns (slow 0.295) | fast Liberty, 1.32 V, -40 C | routed, extracted | signoff sim, flow |
-| flow_violations: routing, antenna, unrouted nets | 0 | 0 | none | routed | signoff sim, flow |
+| model_agreement: largest code difference on the twelve inputs | at most 1 LSB | 1, 1, 0 LSB | tt, ss_cold, ff_hot | model against extracted array | signoff run of .ci/run, twelve |
+| flow_setup_slack: worst setup slack, 5 % derate | at least 0 ns | 8.582 ns (fast 9.403) | slow Liberty, 1.08 V, 125 C | routed | signoff run of .ci/run, flow |
+| flow_hold_slack: worst hold slack, 5 % derate | at least 0 ns | 0.125 ns (slow 0.295) | fast Liberty, 1.32 V, -40 C | routed | signoff run of .ci/run, flow |
+| flow_violations: routing, antenna, unrouted nets | 0 | 0 | none | routed | signoff run of .ci/run, flow |
 
 The drawn array passes DRC and LVS (signoff run of signoff/cdac_array.toml:
 SIGNOFF PASS), and its planted layout fault is caught by LVS.
