@@ -334,12 +334,6 @@ def mismatched(parameters, count, rng):
             side_instances(parameters.negative, count, rng))
 
 
-def without_mismatch(parameters, positive, negative):
-    """The same instances' shape with drawn values, for a source analysis."""
-    count = len(positive.bridge)
-    return nominal(parameters, count)
-
-
 def with_top_parasitic(parameters, extra):
     """The parameters with `extra` F more on both top plates."""
     return replace(parameters,
