@@ -15,8 +15,12 @@ ARRAY   := signoff/cdac_array.toml
 RECORDS := records/bogbean_sar_records.toml
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CORES   ?= $(shell nproc)
-JOBS    ?= 4
+# Cores that this process may use (nproc follows OMP_NUM_THREADS, which
+# signoff sets to 1, so the affinity mask is read instead)
+CORES   ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+# Benches that signoff runs at a time, one for two cores; each converter
+# runner then holds two ngspice processes (benches/converter.py, pool_size)
+JOBS    ?= $(shell $(PYTHON) -c 'import sys; print(max(1, int(sys.argv[1]) // 2))' $(CORES))
 
 CROSSINGS       := ss_cold,ff_hot_low,ss_fast_passives_low,ss_fast_passives_high,ff_slow_passives_low,ff_slow_passives_high
 CROSSING_BENCHES := bootstrap comparator comp_noise bp_switch lsb_reset trim wake
@@ -42,13 +46,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whole, and a failed one fails the check only after
-# the other has run and the pending list is printed. The converter's runners
-# hold one to four ngspice processes each, so four benches side by side keep
-# about one process a core on 8 cores.
+# the other has run and the pending list is printed. signoff runs JOBS
+# benches at a time, and BENCH_JOBS tells each runner its share of the
+# cores, so that the run holds about one ngspice process a core.
 check: build rtl-lint rtl-test rtl-smoke test
+	@echo "check: $(CORES) cores, $(JOBS) benches at a time"
 	@status=0; \
-	$(SIGNOFF) run $(ARRAY) || status=1; \
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
+	$(SIGNOFF) run -j $(CORES) $(ARRAY) || status=1; \
+	BENCH_JOBS=$(JOBS) $(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # The model tests' corner parameters: the model bench's own files of the

@@ -5,15 +5,17 @@
 """Runs the whole converter on transistors in ngspice.
 
 A long record is split into segments of consecutive conversions, each its
-own ngspice run with one thread, started together. Every segment begins with
-a power-down release and one lead-in conversion whose code is dropped, so
-that the segments see the same start; the C-DAC resets at every sample, so
-conversions do not carry state from one to the next. The segments share no
+own ngspice run with one thread. Every segment begins with a power-down
+release, and its first conversion counts: the C-DAC resets at every sample,
+and the wake rows show that the first code after a release equals the
+settled code, so no lead-in conversion is spent. The segments share no
 files: each runs in its own folder under $SIGNOFF_DIR.
 """
 
 import concurrent.futures
 import os
+import re
+import resource
 import subprocess
 
 import numpy as np
@@ -22,6 +24,10 @@ CLOCK_CYCLES = 12
 BITS = 10
 RELEASE_NS = 20.0
 EDGE_NS = 1.0
+# Simulated time after the last DRDY fall
+TAIL_NS = 100.0
+# VDDD must stay within this of VDDA (design review, findings R10 and R27)
+SUPPLY_SPLIT_V = 0.05
 
 # Lines of the deck after the header and the cells
 DECK = """\
@@ -105,6 +111,63 @@ def conversion_period(fclk):
     return CLOCK_CYCLES / fclk
 
 
+def segment_stop_ns(fclk, conversions):
+    """Stop time of a segment released at RELEASE_NS that converts
+    `conversions` inputs: the last DRDY fall and a short tail."""
+    return first_sample_ns(fclk) + 1e9 * (conversions * conversion_period(fclk) + 1 / fclk) + TAIL_NS
+
+
+def header_parameters(path):
+    """The .param values of a signoff corner header, such as vdd and vddd."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if found:
+                values[found.group(1).lower()] = float(found.group(2))
+    return values
+
+
+def check_supplies(header):
+    """Refuses a header whose VDDD and VDDA differ by more than 50 mV.
+
+    The logic's buffers drive the analog blocks from VDDD with no level
+    shifter, so a header outside the pin range gives figures of a part that
+    no user may build (design review, finding R27).
+    """
+    values = header_parameters(header)
+    missing = [name for name in ("vdd", "vddd") if name not in values]
+    if missing:
+        raise RunError(f"{header}: no .param {' or '.join(missing)}")
+    split = abs(values["vdd"] - values["vddd"])
+    if split > SUPPLY_SPLIT_V + 1e-9:
+        raise RunError(f"{header}: VDDA {values['vdd']:g} V and VDDD {values['vddd']:g} V "
+                       f"differ by {1e3 * split:.0f} mV; the pins allow at most "
+                       f"{1e3 * SUPPLY_SPLIT_V:.0f} mV, so set both (at = {{vdd = ..., vddd = ...}})")
+    return values
+
+
+def pool_size():
+    """ngspice processes that one runner may hold.
+
+    make check tells every runner, through BENCH_JOBS, how many benches
+    signoff runs at a time; each runner takes its share of the cores that
+    this process may use, so that a whole run holds about one process a
+    core on any machine.
+    """
+    cores = len(os.sched_getaffinity(0))
+    jobs = os.environ.get("BENCH_JOBS", "1")
+    if not jobs.isdigit() or int(jobs) < 1:
+        raise RunError(f"BENCH_JOBS is '{jobs}', not a whole number of benches")
+    return max(1, cores // int(jobs))
+
+
+def children_cpu_s():
+    """User and system CPU seconds of every finished child process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def step_inputs(differential, fclk):
     """PWL inputs that take one differential value a conversion.
 
@@ -169,6 +232,7 @@ def pd_pwl(events_ns):
 
 def write_deck(folder, title, inputs, tstop_ns, trim_code, pd_events, measures="",
                saves=""):
+    check_supplies(os.environ["SIGNOFF_HEADER"])
     os.makedirs(folder, exist_ok=True)
     root = os.getcwd()
     text = DECK.format(
@@ -251,18 +315,17 @@ def fallbacks(logs):
     return sum(1 for log in logs if log.startswith("fallback:"))
 
 
-def run_all(folders, processes):
-    """Runs the folders' decks, at most `processes` ngspice runs at a time.
-
-    signoff runs benches, corners and samples side by side, so each runner
-    holds a fixed share of the cores rather than all of them.
-    """
+def run_all(folders, processes=None):
+    """Runs the folders' decks, at most `processes` ngspice runs at a time,
+    by default the runner's share of the cores (pool_size)."""
+    if processes is None:
+        processes = pool_size()
     workers = max(1, min(len(folders), processes))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(simulate, folders))
 
 
-def run_segments(title, inputs_by_segment, tstop_ns, trim_code, processes):
+def run_segments(title, inputs_by_segment, tstop_ns, trim_code, processes=None):
     """Writes and runs one deck a segment, each released from power-down."""
     folders = []
     for index, inputs in enumerate(inputs_by_segment):
@@ -274,12 +337,12 @@ def run_segments(title, inputs_by_segment, tstop_ns, trim_code, processes):
 
 
 def segment_codes(folder, vddd, count):
-    """The codes of a segment's conversions after its lead-in, and the DRDY
-    times of all of them, lead-in first."""
+    """The codes of a segment's first `count` conversions and their DRDY
+    times."""
     codes, times = read_codes(folder, vddd)
-    if len(codes) < count + 1:
-        raise RunError(f"{folder}: {len(codes)} codes, {count + 1} expected")
-    return codes[1:count + 1], times[:count + 1]
+    if len(codes) < count:
+        raise RunError(f"{folder}: {len(codes)} codes, {count} expected")
+    return codes[:count], times[:count]
 
 
 def read_codes(folder, vddd):

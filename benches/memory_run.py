@@ -2,12 +2,12 @@
 # memory_run.py
 # Code memory of the previous conversion, whole converter
 # ----------------------------------------------------------------------------
-"""Full-scale and mid-scale inputs in three segments of three conversions
-after a lead-in. Each input's code after a different input is compared with
+"""Full-scale and mid-scale inputs in three segments of four conversions,
+each from a power-down release. Each input's code after a different input is compared with
 its code after itself; any difference is memory of the previous conversion
 (LSB-node reset, top-plate residue). A conversion's predecessor is the one
-before it in its segment, or the segment's lead-in, so the segments can run
-side by side."""
+before it in its segment, and the first conversion of a segment only sets
+the predecessor of the second, so the segments can run side by side."""
 
 import os
 import sys
@@ -19,9 +19,8 @@ from benches import converter  # noqa: E402
 FULL_V = 0.90
 MID_V = 0.0131
 TRIM_CODE = 8
-PROCESSES = 3
 
-# Lead-in and inputs of each segment
+# First conversion and compared inputs of each segment
 SEGMENTS = (
     (MID_V, (MID_V, FULL_V, FULL_V)),
     (FULL_V, (MID_V, -FULL_V, -FULL_V)),
@@ -43,18 +42,16 @@ PAIRS = (
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     fclk = float(os.environ["SIGNOFF_FCLK"])
-    period = converter.conversion_period(fclk)
     count = len(SEGMENTS[0][1])
-    tstop_ns = converter.first_sample_ns(fclk) + 1e9 * period * (count + 1) + 3e9 / fclk
+    tstop_ns = converter.segment_stop_ns(fclk, count + 1)
 
     inputs = [converter.step_inputs([lead, *values], fclk) for lead, values in SEGMENTS]
-    folders, logs = converter.run_segments("memory", inputs, tstop_ns, TRIM_CODE,
-                                           PROCESSES)
+    folders, logs = converter.run_segments("memory", inputs, tstop_ns, TRIM_CODE)
     codes = []
     for folder in folders:
-        segment, times = converter.segment_codes(folder, vddd, count)
+        segment, times = converter.segment_codes(folder, vddd, count + 1)
         converter.check_timing(times, fclk, folder)
-        codes.append(segment)
+        codes.append(segment[1:])
 
     differences = [abs(codes[after_other[0]][after_other[1]] - codes[after_self[0]][after_self[1]])
                    for after_other, after_self in PAIRS]

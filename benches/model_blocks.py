@@ -20,7 +20,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from benches import model_dac, model_switch  # noqa: E402
+from benches import converter, model_dac, model_switch  # noqa: E402
 from model import adc  # noqa: E402
 
 SIDES = {"p": "positive", "n": "negative"}
@@ -79,13 +79,20 @@ def dac_figures(result, sides):
 
 def parameters(folder, processes):
     """adc.Parameters at the corner of $SIGNOFF_HEADER, and the figures to
-    print. The two block modules run side by side, each with `processes`
-    ngspice runs at most."""
+    print. The two block modules share `processes` ngspice runs, side by
+    side where there are two or more, else one after the other."""
+    converter.check_supplies(os.environ["SIGNOFF_HEADER"])
     os.makedirs(folder, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        dac = pool.submit(model_dac.measure, os.path.join(folder, "dac"), processes)
-        switch = pool.submit(model_switch.measure, os.path.join(folder, "switch"), processes)
-        dac, switch = dac.result(), switch.result()
+    dac_folder, switch_folder = os.path.join(folder, "dac"), os.path.join(folder, "switch")
+    if processes < 2:
+        dac = model_dac.measure(dac_folder, 1)
+        switch = model_switch.measure(switch_folder, 1)
+    else:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            dac = pool.submit(model_dac.measure, dac_folder, processes // 2)
+            switch = pool.submit(model_switch.measure, switch_folder,
+                                 processes - processes // 2)
+            dac, switch = dac.result(), switch.result()
 
     sides = {key: side_capacitors(dac, key) for key in SIDES}
     parameters = adc.Parameters(

@@ -60,7 +60,6 @@ DECK = os.path.join(HERE, "dac_steps.sp")
 CODE_LINE = ".param trimcode=8"
 TRIM_CODES = (0, 8, 15)
 REPORT_CODE = 8
-PROCESSES = 2
 
 SIDES = ("p", "n")
 MSB_BITS = (8, 7, 6, 5)
@@ -555,7 +554,7 @@ def measure(folder, processes):
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    result = measure(folder, PROCESSES)
+    result = measure(folder, converter.pool_size())
     with open(os.path.join(folder, "model_dac.json"), "w") as handle:
         json.dump(result, handle, indent=1)
 

@@ -12,6 +12,8 @@ procedure and prints:
     dnl_p99_lsb    the sixth largest worst |DNL| of 500, noise-free
     share_*_pct    each error source's share of the noise and distortion
                    power at the instance that sets sndr_p1_db
+    trim_*         the kept codes of the DAC-step trim and of the code-based
+                   trim on the first 100 instances, and their agreement
 
 with the median and worst instance of each. It writes the parameters,
 the 500 SNDRs and worst DNLs, the spectrum record of the sndr_p1_db
@@ -26,18 +28,20 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from benches import model_blocks  # noqa: E402
+from benches import converter, model_blocks  # noqa: E402
 from model import instances, store  # noqa: E402
 from model.codes import write_codes  # noqa: E402
 
 SEED = 20261
-# ngspice runs at a time for the block runs
-PROCESSES = 2
+# Instances that both trim procedures run on; the code-based one converts a
+# ramp at every Cc code, which costs about 0.3 CPU s an instance
+TRIM_INSTANCES = 100
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    parameters, figures = model_blocks.parameters(os.path.join(folder, "blocks"), PROCESSES)
+    parameters, figures = model_blocks.parameters(os.path.join(folder, "blocks"),
+                                                 converter.pool_size())
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -58,6 +62,18 @@ def main():
     print(f"trim_residual_p99_lsb = "
           f"{instances.ranked(np.abs(population.trim_residual), instances.RANK, False)[0]:.4f}")
     print(f"instances = {population.count}")
+    select = np.arange(TRIM_INSTANCES)
+    by_codes = instances.trim_by_codes(parameters, instances.pick(population.positive, select),
+                                       instances.pick(population.negative, select),
+                                       population.offset[select])
+    by_steps = population.trim[select]
+    print(f"trim_agreement = {int(np.sum(by_codes == by_steps))}")
+    print(f"trim_instances = {TRIM_INSTANCES}")
+    print("trim_codes_by_steps: " + " ".join(
+        f"{code}:{count}" for code, count in enumerate(np.bincount(by_steps, minlength=16)) if count))
+    print("trim_codes_by_codes: " + " ".join(
+        f"{code}:{count}" for code, count in enumerate(np.bincount(by_codes, minlength=16)) if count))
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
 
     shares = instances.source_shares(population, sndr_index)
     for name, share in shares.items():

@@ -3,7 +3,7 @@
 # Coherent near-Nyquist sine record on transistors, SNDR and power
 # ----------------------------------------------------------------------------
 """64 conversions of a -1 dBFS sine at 31/64 fs (96.875 kHz), run as sixteen
-segments of four conversions, each with one lead-in conversion."""
+segments of four conversions, each from a power-down release."""
 
 import math
 import os
@@ -24,10 +24,6 @@ LEVEL_DBFS = -1.0
 FULL_SCALE_V = 1.0
 TRIM_CODE = 8
 
-# ngspice runs at a time: the sine runs at tt alone, beside the other
-# benches' corners
-PROCESSES = 4
-
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -41,20 +37,17 @@ def main():
     amplitude = FULL_SCALE_V * 10 ** (LEVEL_DBFS / 20) / 2
     per_segment = RECORD // SEGMENTS
 
-    # Lead-in, then the segment's conversions, then one period of margin
-    tstop_ns = (converter.RELEASE_NS + 1e9 * period * (per_segment + 1.5)
-                + 3e9 / fclk)
+    tstop_ns = converter.segment_stop_ns(fclk, per_segment)
 
     segments = []
     for segment in range(SEGMENTS):
         # Shift the input phase so that the segments join into one record.
-        first = segment * per_segment - 1
+        first = segment * per_segment
         phase = 360.0 * frequency * first * period
         segments.append(
             f"vinp vinp_s 0 sin({{vmc}} {amplitude} {frequency} 0 0 {phase:.6f})\n"
             f"vinn vinn_s 0 sin({{vmc}} {-amplitude} {frequency} 0 0 {phase:.6f})")
-    folders, logs = converter.run_segments("sine", segments, tstop_ns, TRIM_CODE,
-                                           PROCESSES)
+    folders, logs = converter.run_segments("sine", segments, tstop_ns, TRIM_CODE)
 
     # Charge of each supply: drawn, sourced, returned
     codes = []
@@ -62,8 +55,12 @@ def main():
     window = 0.0
     for folder in folders:
         measured, times = converter.segment_codes(folder, vddd, per_segment)
+        converter.check_timing(times, fclk, folder)
         codes.extend(measured)
-        start, stop = times[0], times[0] + per_segment * period
+        # Whole periods, each from a DRDY fall, which lies in the tracking
+        # phase, to the next
+        stop = times[-1]
+        start = stop - per_segment * period
         for name, parts in converter.supply_charges(folder, start, stop).items():
             charge[name] += parts
         window += stop - start
@@ -89,6 +86,7 @@ def main():
         print(f"charge_{name}_returned_fc = {returned:.3f}")
     print(f"code_min = {min(codes)}")
     print(f"code_max = {max(codes)}")
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
     if not math.isfinite(sndr):
         sys.exit("sine_run: SNDR is not finite")
 

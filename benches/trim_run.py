@@ -23,9 +23,6 @@ from model.trim import CODES, bridge_dnl_lsb, choose_code, parse_steps  # noqa: 
 DECK = "benches/trim.sp"
 CODE_LINE = ".param trimcode=8"
 
-# ngspice runs at a time; the row runs ten samples side by side
-PROCESSES = 2
-
 
 def write_decks(text):
     """One folder and deck for each trim code."""
@@ -54,9 +51,10 @@ def steps_line(code, log):
 
 
 def main():
+    converter.check_supplies(os.environ["SIGNOFF_HEADER"])
     with open(DECK) as handle:
         folders = write_decks(handle.read())
-    logs = converter.run_all(folders, PROCESSES)
+    logs = converter.run_all(folders)
     lines = [steps_line(code, log) for code, log in enumerate(logs)]
     steps = parse_steps(lines)
 
@@ -68,6 +66,7 @@ def main():
     print(f"dnl_code0_lsb = {dnl[0]:.4f}")
     print(f"dnl_code15_lsb = {dnl[CODES - 1]:.4f}")
     print(f"fallback_runs = {converter.fallbacks(logs)}")
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
     print("\n".join(lines))
 
 

@@ -2,11 +2,16 @@
 # twelve_run.py
 # Twelve conversions across full scale on transistors
 # ----------------------------------------------------------------------------
-"""Twelve DC inputs from -0.90 to +0.90 V, one a conversion, run as three
-segments of four conversions, each with one lead-in conversion. The error is
-taken after a least-squares offset and gain fit. A fourth segment converts
-+1.1 V and -1.1 V, beyond full scale with each pin at the edge of its range
-(-0.05 and 1.05 V), which must clip to 1023 and 0.
+"""Twelve DC inputs across full scale, one a conversion, and then +1.1 V and
+-1.1 V, beyond full scale with each pin at the edge of its range (-0.05 and
+1.05 V), which must clip to 1023 and 0. The fourteen conversions run as two
+segments of seven, each from a power-down release. The error is taken after
+a least-squares offset and gain fit.
+
+The twelve inputs lie 0.1636 V apart from -0.90 V, each moved up by a
+twelfth of an LSB more than the one before, so that they meet their codes
+at twelve quantisation phases and an error under half an LSB shows at any
+gain (design review, finding R30).
 
 The bench also makes the model's own block runs at the corner and converts
 the same twelve inputs in the model with no mismatch and no noise, at the
@@ -24,11 +29,10 @@ from model import adc  # noqa: E402
 from model.codes import write_codes  # noqa: E402
 from model.measure import fit_error_lsb  # noqa: E402
 
-INPUTS_V = np.linspace(-0.90, 0.90, 12)
-SEGMENTS = 3
-TRIM_CODE = 8
-PROCESSES = 2
 LSB_V = 2.0 / 1024
+INPUTS_V = np.linspace(-0.90, 0.90, 12) + np.arange(12) / 12 * LSB_V
+SEGMENTS = 2
+TRIM_CODE = 8
 OVER_RANGE = (("plus_1p1", 1.1, 1023), ("minus_1p1", -1.1, 0))
 
 # Least full scale that the top-plate parasitic budget of design review R2
@@ -39,30 +43,23 @@ FULL_SCALE_BUDGET_V = 0.96
 def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     fclk = float(os.environ["SIGNOFF_FCLK"])
-    period = converter.conversion_period(fclk)
-    per_segment = len(INPUTS_V) // SEGMENTS
-    tstop_ns = converter.first_sample_ns(fclk) + 1e9 * period * (per_segment + 1) + 3e9 / fclk
+    values = [*INPUTS_V, *(value for _, value, _ in OVER_RANGE)]
+    per_segment = len(values) // SEGMENTS
+    tstop_ns = converter.segment_stop_ns(fclk, per_segment)
 
-    # Each segment's lead-in converts its first input once more.
-    segments = []
-    for segment in range(SEGMENTS):
-        values = INPUTS_V[segment * per_segment:(segment + 1) * per_segment]
-        segments.append(converter.step_inputs([values[0], *values], fclk))
-    over_inputs = [value for _, value, _ in OVER_RANGE]
-    segments.append(converter.step_inputs([over_inputs[0], *over_inputs], fclk))
-    folders, logs = converter.run_segments("twelve", segments, tstop_ns, TRIM_CODE,
-                                           PROCESSES)
+    segments = [converter.step_inputs(values[index:index + per_segment], fclk)
+                for index in range(0, len(values), per_segment)]
+    folders, logs = converter.run_segments("twelve", segments, tstop_ns, TRIM_CODE)
 
-    codes = []
-    for folder in folders[:SEGMENTS]:
+    converted = []
+    for folder in folders:
         measured, times = converter.segment_codes(folder, vddd, per_segment)
         converter.check_timing(times, fclk, folder)
-        codes.extend(measured)
-    over_codes, times = converter.segment_codes(folders[SEGMENTS], vddd, len(OVER_RANGE))
-    converter.check_timing(times, fclk, folders[SEGMENTS])
+        converted.extend(measured)
+    codes, over_codes = converted[:len(INPUTS_V)], converted[len(INPUTS_V):]
 
     write_codes(os.path.join(os.environ["SIGNOFF_DIR"], "twelve_codes.txt"), codes,
-                note="inputs " + " ".join(f"{value:+.4f}" for value in INPUTS_V))
+                note="inputs " + " ".join(f"{value:+.6f}" for value in INPUTS_V))
 
     error, gain, offset = fit_error_lsb(INPUTS_V, codes)
     ideal = 511.5 + INPUTS_V / LSB_V
@@ -83,12 +80,13 @@ def main():
 
     # Model of the same inputs
     parameters, _ = model_blocks.parameters(
-        os.path.join(os.environ["SIGNOFF_DIR"], "model"), PROCESSES)
+        os.path.join(os.environ["SIGNOFF_DIR"], "model"), converter.pool_size())
     model_codes = model_twelve(parameters)
     difference = np.asarray(model_codes) - np.asarray(codes)
     print("model_codes: " + " ".join(str(code) for code in model_codes))
     print("model_minus_transistors: " + " ".join(str(value) for value in difference))
     print(f"model_diff_lsb = {np.max(np.abs(difference))}")
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
 
 
 def model_twelve(parameters):

@@ -98,6 +98,7 @@ def main():
     print(f"settled_code = {codes[CONVERSIONS - 1]}")
     power = sum(abs(supplies[supply] * current) for supply, current in by_condition[worst].items())
     print(f"pd_power_nw = {1e9 * power:.3f}")
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
 
 
 if __name__ == "__main__":

@@ -215,14 +215,15 @@ def droop_rate(parameters, plate):
     rates = np.asarray(parameters.droop_rates, dtype=float)
     plate = np.clip(plate, levels[0], levels[-1])
     index = np.clip(np.searchsorted(levels, plate) - 1, 0, len(levels) - 2)
-    low, high = rates[index], rates[index + 1]
-    share = (plate - levels[index]) / (levels[index + 1] - levels[index])
-    linear = low + share * (high - low)
-    same_sign = (low * high) > 0
-    safe_low = np.where(same_sign, np.abs(low), 1.0)
-    safe_high = np.where(same_sign, np.abs(high), 1.0)
-    logarithmic = np.sign(low) * safe_low * (safe_high / safe_low) ** share
-    return np.where(same_sign, logarithmic, linear)
+    same_sign = (rates[:-1] * rates[1:]) > 0
+    linear = np.interp(plate, levels, rates)
+    if not same_sign.any():
+        return linear
+    # Log-linear between levels of the same sign; the logarithm of a zero
+    # rate only reaches intervals that take the linear branch.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        logarithmic = np.sign(rates[index]) * np.exp(np.interp(plate, levels, np.log(np.abs(rates))))
+    return np.where(same_sign[index], logarithmic, linear)
 
 
 def comparison_times(fclk):

@@ -17,7 +17,7 @@ import numpy as np
 
 from model import adc
 from model.measure import dnl_from_histogram, sndr_db
-from model.trim import CODES, bridge_dnl_lsb, choose_code
+from model.trim import CODES, bridge_dnl_lsb, choose_code, trim_from_codes
 
 INSTANCES = 500
 # The sixth of 500: the level that 495 instances meet
@@ -28,6 +28,9 @@ CLOCK_CYCLES = 12
 LEVEL_DBFS = -1.0
 FULL_SCALE_V = 1.0
 RAMP_POINTS_PER_LSB = 32
+# The code-based trim takes every fourth ramp point, eight a code, as a
+# histogram test on silicon would
+TRIM_RAMP_STEP = 4
 RAMP_SPAN_V = 1.05
 LSB_V = 2.0 * FULL_SCALE_V / 1024
 CHUNK = 20
@@ -49,6 +52,21 @@ def trim(parameters, positive, negative):
                for code in range(CODES)}
         kept[index], residual[index] = choose_code(dnl)
     return kept, residual
+
+
+def trim_by_codes(parameters, positive, negative, offset=None):
+    """Kept trim code of each instance by the product's code-based procedure
+    (model/trim.py, trim_from_codes): a noise-free ramp at every Cc code,
+    with the comparator's thresholds and each instance's offset."""
+    pin_p, pin_n = ramp_pins(parameters)
+    pin_p, pin_n = pin_p[::TRIM_RAMP_STEP], pin_n[::TRIM_RAMP_STEP]
+    count = len(positive.bridge)
+    records = [adc.convert(parameters, positive, negative, np.tile(pin_p, (count, 1)),
+                           np.tile(pin_n, (count, 1)), trim=code, sources=adc.STATIC,
+                           offset=offset)
+               for code in range(CODES)]
+    return np.array([trim_from_codes({code: records[code][index] for code in range(CODES)})[0]
+                     for index in range(count)])
 
 
 # ---- Records --------------------------------------------------------------------------

@@ -114,21 +114,29 @@ def bridge_dnl_from_codes(codes):
 
 
 def trim_from_code_files(paths):
-    """The Cc code with the least bridge DNL, from one code file a Cc code.
+    """The Cc code with the least bridge DNL, from one code file a Cc code."""
+    missing = [code for code in range(CODES) if code not in paths]
+    if missing:
+        raise TrimError(f"no code file for trim codes {missing}")
+    return trim_from_codes({code: read_codes(paths[code]) for code in range(CODES)})
+
+
+def trim_from_codes(records):
+    """The Cc code with the least bridge DNL, from one ramp record a Cc code.
 
     A bridge DNL at or below -1 LSB removes the threshold codes, and a
     histogram bounds it there but cannot measure it. Such a Cc code takes
     -1 LSB and cannot be kept. Since DNL_b rises with the Cc code, only a run
     from code 0 may miss threshold codes; a miss elsewhere is a bad record.
     """
-    missing = [code for code in range(CODES) if code not in paths]
+    missing = [code for code in range(CODES) if code not in records]
     if missing:
-        raise TrimError(f"no code file for trim codes {missing}")
+        raise TrimError(f"no ramp record for trim codes {missing}")
 
     dnl, saturated = {}, []
     for code in range(CODES):
         try:
-            dnl[code] = bridge_dnl_from_codes(read_codes(paths[code]))
+            dnl[code] = bridge_dnl_from_codes(records[code])
         except MissingThresholdCode:
             dnl[code] = -1.0
             saturated.append(code)

@@ -3,6 +3,8 @@
 # Reading codes and currents from whole-converter runs
 # ----------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 import pytest
 
@@ -48,13 +50,66 @@ def test_missing_or_garbled_code_data_fails(tmp_path):
         converter.read_codes(tmp_path, VDDD)
 
 
-def test_segment_drops_the_lead_in(tmp_path):
+def test_segment_keeps_its_first_conversions(tmp_path):
     write_codes_data(tmp_path, [7, 512, 513, 514, 0])
     codes, times = converter.segment_codes(tmp_path, VDDD, 3)
-    assert codes == [512, 513, 514]
-    assert len(times) == 4
+    assert codes == [7, 512, 513]
+    assert len(times) == 3
     with pytest.raises(converter.RunError, match="expected"):
-        converter.segment_codes(tmp_path, VDDD, 5)
+        converter.segment_codes(tmp_path, VDDD, 6)
+
+
+def test_segment_stop_follows_the_last_drdy_fall():
+    fclk = 2.4e6
+    stop = converter.segment_stop_ns(fclk, 4)
+    last_fall = converter.first_sample_ns(fclk) + 1e9 * (4 * 12 + 1) / fclk
+    assert stop == pytest.approx(last_fall + converter.TAIL_NS)
+    assert converter.segment_stop_ns(fclk, 7) - stop == pytest.approx(3 * 5000.0)
+
+
+def header(tmp_path, vdd, vddd):
+    path = tmp_path / "header.spice"
+    path.write_text(f"* corner\n.temp 27\n.param vdd={vdd}\n.param vddd={vddd}\n"
+                    ".param vmc=0.5\n")
+    return path
+
+
+def test_supplies_apart_by_more_than_50_mv_are_refused(tmp_path):
+    with pytest.raises(converter.RunError, match="VDDA 1.08 V and VDDD 1.32 V"):
+        converter.check_supplies(header(tmp_path, 1.08, 1.32))
+    with pytest.raises(converter.RunError, match="differ by 60 mV"):
+        converter.check_supplies(header(tmp_path, 1.32, 1.26))
+
+
+def test_supplies_within_50_mv_pass(tmp_path):
+    assert converter.check_supplies(header(tmp_path, 1.08, 1.08))["vddd"] == 1.08
+    assert converter.check_supplies(header(tmp_path, 1.2, 1.25))["vdd"] == 1.2
+
+
+def test_header_without_vddd_fails(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text(".param vdd=1.2\n")
+    with pytest.raises(converter.RunError, match="no .param vddd"):
+        converter.check_supplies(path)
+
+
+def test_block_runs_refuse_a_split_supply(tmp_path, monkeypatch):
+    from benches import model_blocks
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path, 1.08, 1.32)))
+    with pytest.raises(converter.RunError, match="differ by 240 mV"):
+        model_blocks.parameters(str(tmp_path / "blocks"), 1)
+    assert not (tmp_path / "blocks").exists()
+
+
+def test_pool_takes_a_share_of_the_cores(monkeypatch):
+    cores = len(os.sched_getaffinity(0))
+    monkeypatch.setenv("BENCH_JOBS", "1")
+    assert converter.pool_size() == cores
+    monkeypatch.setenv("BENCH_JOBS", str(cores * 4))
+    assert converter.pool_size() == 1
+    monkeypatch.setenv("BENCH_JOBS", "two")
+    with pytest.raises(converter.RunError, match="BENCH_JOBS"):
+        converter.pool_size()
 
 
 def test_supply_charges_known_answer(tmp_path):

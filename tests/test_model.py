@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_model.py
-# Model tests of the design review, findings R1 to R4 and R23
+# Model tests of the design review, findings R1 to R4, R23 and R26
 # ----------------------------------------------------------------------------
 
 import os
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -140,6 +141,48 @@ def test_trim_from_codes_keeps_the_dac_reading_code(tmp_path):
         write_codes(paths[code], codes)
     best, _ = trim_from_code_files(paths)
     assert best == kept[0]
+
+
+# ---- R26: both trim procedures keep the same code at every corner --------------------
+
+TRIM_INSTANCES = 100
+TRIM_AGREEMENT = 95
+TRIM_SEED = 20261
+
+
+def corner_parameters(corner):
+    return store.load(os.path.join(os.path.dirname(__file__), "cases",
+                                   f"model_parameters_{corner}.json"))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_both_trims_keep_the_same_code_on_the_nominal_instance(corner):
+    parameters = corner_parameters(corner)
+    positive, negative = adc.nominal(parameters, 1)
+    kept, _ = instances.trim(parameters, positive, negative)
+    assert instances.trim_by_codes(parameters, positive, negative)[0] == kept[0]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_both_trims_agree_on_fixed_seed_instances(corner):
+    # The comparator's thresholds after a high and a low decision enter the
+    # code-based trim and not the DAC reading, so memory shows here.
+    parameters = corner_parameters(corner)
+    population = instances.Population(parameters, TRIM_INSTANCES, TRIM_SEED)
+    by_codes = instances.trim_by_codes(parameters, population.positive,
+                                       population.negative, population.offset)
+    assert np.sum(by_codes == population.trim) >= TRIM_AGREEMENT
+
+
+def test_code_based_trim_sees_a_memory_of_half_an_lsb():
+    # A threshold 0.5 LSB apart after low and high decisions widens the codes
+    # beside the b6 thresholds, and the code-based trim moves off the DAC
+    # reading's code.
+    parameters = architecture()
+    positive, negative = adc.nominal(parameters, 1)
+    kept, _ = instances.trim(parameters, positive, negative)
+    with_memory = replace(parameters, comparator_threshold_after_low=0.5 * LSB_V)
+    assert instances.trim_by_codes(with_memory, positive, negative)[0] != kept[0]
 
 
 # ---- R2 at every corner, from the model bench's parameters ------------------------
