@@ -13,11 +13,22 @@
 #                                   corner, 1.2 V and 25 C, at 2.4 MHz: CLK
 #                                   toggles twice a period, COMP 0.5 times a
 #                                   period, PD never
+#   logic_power_vcd_uw              the same report with every pin's
+#                                   switching from the routed netlist's
+#                                   activity bench, over whole conversions
+#                                   after a wake at 200 kS/s; its window
+#                                   start and length, conversions, register
+#                                   and clock-tree shares, annotated pins
+#                                   against the netlist's signal pins
+#   logic_power_vcd_power_down_uw   the same over whole periods in power-down
+#                                   with CLK running
+#   activity_failures               wrong codes in the activity bench
 #   cell_count, cell_area_um2       standard cells without fillers
 #   netlist_failures                the logic bench on the routed netlist
 # A failed step, a missing report line or a netlist that fails the logic
 # bench exits non-zero: figures of a netlist that is not the RTL's mean
-# nothing.
+# nothing. So does a wrong code in the activity bench, a window of fewer
+# than four conversions, or a record that leaves a pin unannotated.
 set -euo pipefail
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
@@ -71,7 +82,44 @@ echo "unrouted_nets = $unrouted"
 echo "route_violations = $((drc + antenna + unrouted))"
 
 # Power, cells and area at typical
-for name in logic_power_uw cell_count cell_area_um2 die_width_um die_height_um; do
+echo "logic_power_uw = $(value logic_power_uw "$work/sta_typical.log")"
+
+# Power from the routed netlist's switching
+# The window is whole conversions after a wake, so the figure is the power
+# in normal conversion at 200 kS/s; the power-down figure is over whole
+# periods with PD high and CLK running.
+activity_log=$work/activity_bench.log
+power_log=$work/sta_activity.log
+activity_failures=$(value activity_failures "$activity_log")
+window_start=$(value window_start_ps "$activity_log")
+window_end=$(value window_end_ps "$activity_log")
+conversions=$(value window_conversions "$activity_log")
+power_down_periods=$(value power_down_periods "$activity_log")
+netlist_pins=$(value netlist_pins "$power_log")
+echo "logic_power_vcd_uw = $(value logic_power_vcd_uw "$power_log")"
+echo "logic_power_vcd_window_start_us = $(awk -v t="$window_start" 'BEGIN { printf "%.3f", t / 1e6 }')"
+echo "logic_power_vcd_window_us = $(awk -v a="$window_start" -v b="$window_end" 'BEGIN { printf "%.3f", (b - a) / 1e6 }')"
+echo "logic_power_vcd_conversions = $conversions"
+for name in register_percent clock_percent annotated_pins; do
+  echo "logic_power_vcd_$name = $(value "logic_power_vcd_$name" "$power_log")"
+done
+echo "logic_power_vcd_netlist_pins = $netlist_pins"
+echo "logic_power_vcd_power_down_uw = $(value logic_power_vcd_power_down_uw "$power_log")"
+echo "logic_power_vcd_power_down_periods = $power_down_periods"
+echo "activity_failures = $activity_failures"
+power_down_pins=$(value logic_power_vcd_power_down_annotated_pins "$power_log")
+if [ "$activity_failures" != 0 ] || [ "$conversions" -lt 4 ]; then
+  echo "flow_run: the activity bench failed or ran too few conversions, log $activity_log" >&2
+  exit 1
+fi
+for annotated in $(value logic_power_vcd_annotated_pins "$power_log") "$power_down_pins"; do
+  if [ "$netlist_pins" -eq 0 ] || [ "$annotated" -ne "$netlist_pins" ]; then
+    echo "flow_run: the record annotates $annotated of $netlist_pins pins, log $power_log" >&2
+    exit 1
+  fi
+done
+
+for name in cell_count cell_area_um2 die_width_um die_height_um; do
   figure=$(value "$name" "$work/sta_typical.log")
   echo "$name = $figure"
 done
