@@ -129,7 +129,10 @@ xtrn ctn3 ctn2 ctn1 ctn0 vln trim3 trim2 trim1 trim0 vdda 0 trim_switch
 .ic v(outp)=0 v(outn)={vdd} v(topp)={vmc} v(topn)={vmc} v(vlp)={vmc} v(vln)={vmc}
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(topp) v(topn)
-.tran 1n 950n uic
+* The step is capped at 20 ns, not at the 1 ns print step: between edges the
+* plates stand still, and the cap alone set two thirds of the time points.
+* The steps moved by under 0.5 uV of 60 mV with it (ss_cold, trim code 10).
+.tran 1n 950n 0 20n uic
 
 .control
 run
