@@ -25,10 +25,11 @@ returns a dict:
   the converter only until the first DAC step; the leak depends on the
   plate's own voltage, not on the pin.
 - comparator: the systematic offset after a low and after a high decision
-  by bisection to 20 uV, the preamplifier gain at the latch's firing moment
-  (benches/model_offset.sp), the offset sigma from the kit's Pelgrom
-  coefficients on the drawn sizes of circuits/comparator.spice, and the
-  input-referred noise of benches/comp_noise.sp, a .noise estimate.
+  by bisection to 10 uV with the inputs on floating top plates, the
+  preamplifier gain at the latch's firing moment (benches/model_offset.sp),
+  the offset sigma from the kit's Pelgrom coefficients on the drawn sizes
+  of circuits/comparator.spice, and the input-referred noise of
+  benches/comp_noise.sp, a .noise estimate.
 
 Every call simulates afresh in its own folder with fixed sources and no
 mismatch, and reads nothing that another bench wrote.
@@ -100,6 +101,7 @@ PELGROM_NAMES = {
                      "sg13g2_lv_pmos_dw_mm", "sg13g2_lv_pmos_dl_mm"),
 }
 INPUT_PAIR = ("xminput_p", "xminput_n")
+# xmstack_equal is off while the latch decides, and is one device, not a pair.
 LATCH_PAIRS = (("xmlatch_input_p", "xmlatch_input_n"), ("xmcross_pmos_p", "xmcross_pmos_n"),
                ("xmcross_nmos_p", "xmcross_nmos_n"), ("xmreset_p", "xmreset_n"))
 INTEGRATING_CAPACITOR = "xcintegrate_p"

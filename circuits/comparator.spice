@@ -30,6 +30,12 @@ xcintegrate_n drain_n VSSA cap_cmim w=3u l=3u                                $ 1
 * latch
 * Each input PMOS conducts once its preamplifier drain has fallen a threshold
 * below VDDA, as the reset NMOS on the same drain lets go of the latch output.
+* On a large input the losing side's input PMOS never conducts, so its stack
+* node ends the decision low while the other sits at VDDA. No other device
+* drives the stack nodes in reset, and the cross PMOS's subthreshold current
+* alone does not bring them together within the reset phase at ss_cold
+* (design review, finding R26). The equalising NMOS joins them in reset, so
+* that every evaluation starts from equal stacks whatever the last decision.
 xmlatch_input_p stack_p drain_p VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1    $ off in reset: 0.2u for low leakage
 xmlatch_input_n stack_n drain_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1    $ off in reset: 0.2u for low leakage
 xmcross_pmos_p latch_p latch_n stack_p VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
@@ -38,6 +44,7 @@ xmcross_nmos_p latch_p latch_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1    $ r
 xmcross_nmos_n latch_n latch_p VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1    $ regeneration
 xmreset_p latch_p drain_p VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1        $ weakest device, so the latch fires early
 xmreset_n latch_n drain_n VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1        $ weakest device, so the latch fires early
+xmstack_equal stack_p clock_bar stack_n VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 $ on in reset: clears the last decision from the stacks
 
 * SR latch
 * Two NOR gates: latch_p high sets OUTP, latch_n high resets it, and both low
