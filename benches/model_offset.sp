@@ -20,10 +20,10 @@ Comparator systematic offset, memory and preamplifier gain on floating top plate
 * phase before its comparison.
 *
 * Inputs are the differential plate voltage (topp - topn) that the steps
-* command: the plate level once the gate has opened, plus the source step
-* times the plate share, the plates' measured response to a test step. A
-* threshold so read holds any kickback charge that the previous decision
-* leaves on the plates.
+* command: the plate level once the transmission gates have opened, plus
+* the source step times the plate share, the plates' measured response to a
+* test step. A threshold so read holds any kickback charge that the previous
+* decision leaves on the plates.
 *
 * The first run sets the test inputs to +1 mV and -1 mV at the sources and
 * prints the plate share, the preamplifier gain at the latch's firing moment
@@ -37,10 +37,12 @@ Comparator systematic offset, memory and preamplifier gain on floating top plate
 * threshold after a high decision less the threshold after a low one.
 *
 * The latch resolves inputs of a few uV from numerical error: with a 1 ns
-* step cap and a relative tolerance of 1e-4 the thresholds moved by 0.4 mV,
-* while 1e-5 with the same cap gave the thresholds of a 0.1 ns cap and its
-* gain within 0.3 %. A timestep stop here is not rerun, as the fallbacks of
-* benches/converter.py expect the tolerance of 1e-4.
+* step cap and a relative tolerance of 1e-4 the thresholds of the earlier
+* deck, inputs through 1 kOhm, moved by 0.4 mV. With 1e-5 and the same cap,
+* this deck at ss_cold gave the thresholds of a 0.1 ns cap within 30 uV and
+* its gain within 0.5 %, with and without the latch's stack equaliser. A
+* timestep stop here is not rerun, as the fallbacks of benches/converter.py
+* expect the tolerance of 1e-4.
 
 .param period={1/fclk}
 .param start={period/2}

@@ -9,7 +9,7 @@
 .subckt comparator INP INN CMPCLK OUTP OUTN VDDA VSSA
 
 * clock buffer
-xmclock_bar_n clock_bar CMPCLK VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, drives one inverter
+xmclock_bar_n clock_bar CMPCLK VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1   $ minimum, drives one inverter and the stack equaliser
 xmclock_bar_p clock_bar CMPCLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1    $ on in power-down, so minimum length
 xmclock_n clock clock_bar VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1         $ drives the tail and precharge gates
 xmclock_p clock clock_bar VDDA VDDA sg13_lv_pmos w=0.4u l=0.2u ng=1          $ off in power-down: 0.2u leaks a quarter of 0.13u
@@ -60,7 +60,7 @@ xmreset_pull_up_b OUTN OUTP hold_n VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1      $ s
 
 * wire loads
 xcp_clock clock VSSA cparasitic c=1f
-xcp_clock_bar clock_bar VSSA cparasitic c=1f
+xcp_clock_bar clock_bar VSSA cparasitic c=1.5f $ also runs to the stack equaliser
 xcp_tail tail VSSA cparasitic c=0.5f
 xcp_tail_switch tail_switch VSSA cparasitic c=0.5f
 xcp_drain_p drain_p VSSA cparasitic c=1f
