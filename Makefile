@@ -23,7 +23,7 @@ CORES   ?= $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))'
 JOBS    ?= $(shell $(PYTHON) -c 'import sys; print(max(1, int(sys.argv[1]) // 2))' $(CORES))
 
 CROSSINGS       := ss_cold,ff_hot_low,ss_fast_passives_low,ss_fast_passives_high,ff_slow_passives_low,ff_slow_passives_high
-CROSSING_BENCHES := bootstrap comparator comp_noise bp_switch lsb_reset trim wake
+CROSSING_BENCHES := bootstrap comparator comparator_memory comp_noise bp_switch lsb_reset trim wake
 
 .DEFAULT_GOAL := all
 
