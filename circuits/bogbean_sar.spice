@@ -111,7 +111,8 @@ aout [sample_d cmpclk_d up8_d up7_d up6_d up5_d up4_d up3_d up2_d up1_d
 xdrive_sample sample sample_logic VDDD VSSD sg13g2_buf_2
 xdrive_cmpclk cmpclk cmpclk_logic VDDD VSSD sg13g2_buf_1
 
-* Each UP and DN line drives one input inverter in a P and an N cell.
+* Each UP and DN line drives the input gates of a P and an N cell, about
+* three minimum gates each.
 xdrive_up8 up8 up8_logic VDDD VSSD sg13g2_buf_1
 xdrive_up7 up7 up7_logic VDDD VSSD sg13g2_buf_1
 xdrive_up6 up6 up6_logic VDDD VSSD sg13g2_buf_1

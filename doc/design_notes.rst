@@ -536,6 +536,148 @@ codes of its four conversions are 883, 352, 538 and 61 at tt and 882, 353,
 538 and 62 at ss_cold, against 882, 353, 538 and 62 at tt before the
 buffers, the route loads and the wider VMC gates.
 
+3.11 Comparator memory
+----------------------
+
+The comparator's threshold after a decision is measured by the bench
+comparator_memory (benches/model_offset.sp, also run by the model's block
+runs). Its inputs sit on floating top plates, 1.1 pF of MIM a side driven
+through its bottom plate with 33 fF to ground, which kit transmission gates
+set to VMC once. A large input sets the first decision, and the threshold of
+the next comparison is found by bisection to 10 uV on the plates.
+
+On a large input the losing side's latch input PMOS never conducts, so its
+stack node ends the decision near 0.3 V while the other sits at VDDA. No
+device reset the stack nodes: they met only through the cross PMOS's
+subthreshold current, which at ss, 1.08 V, 0 C does not finish within the
+208 ns reset phase, and the side whose stack started higher fired first.
+Before the next comparison the stacks read 0.148 and 0.361 V after a low
+decision and 0.361 and 0.341 V after a high one; every other node agreed
+within 10 uV, and the plates came back within 3 uV at tt and ss_cold and
+14 uV at ff_hot. A minimum NMOS (xmstack_equal, gate clock_bar) now joins
+stack_p and stack_n in reset, and both stacks read 0.36418 V before either
+comparison. NMOS resets of each stack to VSSA removed the memory as well,
+but cost about 22 fJ more a comparison at ss_cold, because the latch input
+PMOS still conduct when reset begins.
+
+The table below gives the comparator's figures before and after the fix
+(schematic, signoff sim, build/signoff/before_* and final_* of the
+comparator work folder). Noise is a .noise estimate, and the offset sigma
+comes from the kit's Pelgrom coefficients on the drawn sizes through the
+preamplifier gain of the memory deck (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Memory, mV, before
+     - 0.019
+     - 0.697
+     - 0.010
+   * - Memory, mV, after
+     - 0.019
+     - 0.029
+     - 0.010
+   * - Noise, mV, before and after
+     - 0.220, 0.220
+     - 0.187, 0.187
+     - 0.257, 0.257
+   * - Decision time for 1 mV, ns, before and after
+     - 5.65, 5.69
+     - 10.27, 10.07
+     - 4.10, 4.13
+   * - Energy a comparison, fJ, before and after
+     - 99.7, 101.2
+     - 69.5, 70.4
+     - 148.6, 149.9
+   * - Offset sigma, mV, after
+     - 10.09
+     - 9.80
+     - 10.32
+
+The noise does not move, because the frozen copy of the noise bench holds
+the clock high, where the equaliser is off. The energy rises by 0.9 to
+1.5 fJ for the added gate and its share of the clock_bar wire, which leaves
+the ff_hot figure 0.14 fJ under the 150 fJ first-cut target; the drawn
+clock_bar wire decides whether that target holds. At ss_cold the measured
+preamplifier gain rises from 10.0 to 11.5, because the memory no longer
+skews the two test comparisons, and the offset sigma falls with it. At the
+six crossings the memory reads at most 0.029 mV (signoff sim of the records
+configuration, build/signoff/memory_crossings_final of the comparator work
+folder); the energy at ff with slow passives and 1.32 V reads 167.5 fJ,
+against 165.9 fJ before, over the first-cut target before and after,
+because the wcs cap corner enlarges the integrating MIMs.
+
+3.12 Fewer devices in the switch cells
+--------------------------------------
+
+The bottom-plate switch has 18 devices in place of 35, and the trim bank 20
+in place of 40, because every device is evaluated at every time point of a
+whole-converter run (section 1.7). The four switches of the bottom-plate
+cell are unchanged. Each interlock gate now takes its supply from the gate
+that must let go first. vmc_on charges from refp_b through PMOS gated by
+TOREFP, TOREFN and refn, so it rises only after the VREFP gate has risen
+and the VREFN gate has fallen. refp_b discharges through an NMOS gated by
+vmc_off, which follows vmc_on through an inverter, so VREFP closes only once
+both VMC gates are off, and refn charges from vmc_off, so VREFN closes only
+once both VMC gates are off. In power-down only four paths see the full
+supply, and every other off device has both ends at one level. A long
+channel was used only on PMOS: on this kit a minimum-width NMOS at ff,
+1.32 V, 70 C leaks 0.29 nA at 0.13 um and 3.3 nA at 0.5 um (model).
+
+The trim bank drives each ground switch and transmission-gate PMOS from
+TRIM directly, with one inverter a bit for the complement. A closed Ct
+reaches VSSA through that inverter's NMOS, and an open Ct's ground switch
+has VDDA at its far end and 0 V on its gate, so it draws nothing from VL.
+Its capacitance on VL (1 MHz AC, model) is unchanged at tt and ss_cold and
+0.01 fF lower at ff_hot with every bit open.
+
+The table below gives the bottom-plate switch bench before and after
+(schematic, signoff sim, base_bp_switch_* and new_bp_switch_* of the switch
+work folder).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - refn_return_fc, fC, before and after
+     - 0.0059, 0.0031
+     - 0.00070, 0.00058
+     - 0.0089, 0.0044
+   * - refp_return_fc, fC, before and after
+     - 0.0016, 0.00018
+     - 0.00033, 0.0054
+     - 0.0022, 0.0018
+   * - settle_ns, before and after
+     - 27.1, 27.0
+     - 83.2, 84.4
+     - 21.0, 20.9
+   * - bit_leak_na, before and after
+     - 0.072, 0.046
+     - 0.034, 0.020
+     - 1.47, 1.14
+   * - bit_drive_fj, before and after
+     - 27.6, 21.7
+     - 21.3, 16.5
+     - 42.3, 32.8
+
+The refn figure after the change is set by the unchanged dummy switch.
+The return-charge figures count displacement currents that coincide with
+the switching as well as true overlap, so they react to small timing
+changes: a variant with a 0.5 um PMOS on vmc_off read 0.0186 fC and was not
+kept. The vmc_settle residue at ss_cold is 0.0172 LSB before and 0.0173 LSB
+after (schematic switches on the extracted array). The bottom-plate switch
+bench took 11 to 14 CPU s against 15 to 18 s, and vmc_settle at
+ss_cold 74 against 133 CPU s, on a shared machine. Each UP and DN line now
+drives about three minimum gates a cell in place of one inverter; the kit
+buffer that drives it was not simulated with that load on its own.
+
 4. Crossings
 ============
 

@@ -538,3 +538,87 @@ the test or run that covers it now.
      - They live in the records configuration, run by make timing and by
        signoff sim while designing.
      - The clean-clone CI wall time (design notes, section 6).
+
+8. Review of the sign-off cost, the comparator and the model's trim
+====================================================================
+
+A clean-clone run of .ci/run on eight cores, one pinned to two cores, a
+whole-converter transient at ss_cold and the model run through both trim
+procedures on 100 fixed-seed instances gave the findings below. Findings
+R26 to R28 are serious, and R28 stopped every later landing on a machine
+of two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R26
+     - At ss_cold the comparator's threshold was +0.65 mV after a low
+       decision and -0.04 mV after a high one, measured with its inputs
+       driven through 1 kOhm. The DAC-step trim cannot see it, so on 100
+       model instances at ss_cold it kept code 8 in 98 where the
+       code-based procedure of the datasheet kept code 7 in 98.
+     - Serious
+     - The stack nodes of the latch carried the last decision through the
+       reset phase: on a large input the losing side's stack ends near
+       0.3 V and only subthreshold current brought it back. A minimum
+       NMOS gated by clock_bar now joins the two stacks in reset (design
+       notes, section 3.11). The memory bench floats the inputs on 1.1 pF
+       plates as the converter does.
+     - The own row comparator_memory (at most 0.1 mV) at every corner: 0.019,
+       0.029 and 0.010 mV at tt, ss_cold and ff_hot, 0.697 mV at ss_cold
+       before the fix, and at most 0.029 mV at the six crossings
+       (schematic). pytest cases that both trim procedures keep the same
+       code on each corner's nominal instance and on at least 95 of 100
+       fixed-seed instances; the model bench prints both histograms.
+   * - R27
+     - The dnl row at 1.08 V set VDDA alone, so the model's block runs at
+       tt and ff_hot had VDDD at 1.2 and 1.32 V, outside the 50 mV that
+       the pins allow.
+     - Serious
+     - The locked row sets both supplies. Every runner that drives the
+       analog blocks from VDDD refuses a header whose supplies differ by
+       more than 50 mV, with a message that names both.
+     - pytest cases on headers 240 and 60 mV apart (refused) and 0 and
+       50 mV apart (accepted), and on the model's block runs; the model
+       bench at the three 1.08 V points in the CI run.
+   * - R28
+     - The clean-clone .ci/run took 292 CPU minutes; pinned to two cores it
+       had not finished after CI's 120 minutes.
+     - Serious
+     - Segments convert from the power-down release with no lead-in and
+       stop one clock period after their last DRDY fall; the bottom-plate
+       switch has 18 devices in place of 35 and the trim bank 20 in place
+       of 40; the trim deck caps its step at 20 ns in place of 1 ns; each
+       runner sizes its pool from the cores that it may use and the number
+       of benches that signoff runs at a time. A larger trtol, tried a
+       fourth time, stopped at the first comparator decision with the
+       stack equaliser and is not kept (design notes, section 1.9).
+     - The shell's times at the end of .ci/run, each command bench's cpu_s
+       figure, and the run pinned to two cores (design notes, section 6).
+   * - R29
+     - The logic's 13.8 uW came from an input activity of 0.5 on every
+       port.
+     - Minor
+     - The flow bench runs the routed netlist through a power-down, a wake
+       and sixteen conversions in Icarus and reads that switching into
+       report_power: 9.35 uW in conversion and 7.48 uW in power-down with
+       CLK running. Clock gating was not added; the datasheet advises
+       stopping CLK in power-down.
+     - The flow bench prints logic_power_vcd_uw and the power-down figure,
+       and fails if the VCD is missing or annotates fewer pins than the
+       netlist has.
+   * - R30
+     - The twelve inputs lay 87.003 codes apart at ff_hot, so all of them
+       met their codes at one quantisation phase and the fit error read
+       0.00 LSB.
+     - Minor
+     - The k-th input is moved up by k/12 LSB, so the twelve inputs take
+       twelve quantisation phases at every gain.
+     - The twelve-conversion bench and the model_agreement row on the new
+       inputs (CI).
