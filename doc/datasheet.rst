@@ -273,8 +273,8 @@ in magnitude. The procedure never reads a code width at an odd multiple of
 Figure 3 shows DNL_b against the code for every mismatch sample of the trim
 bench.
 
-The DAC steps are read in simulation. On silicon the same code is chosen
-from output codes. For each of the 16 TRIM[3:0] settings, a slow ramp of
+The DAC steps are read in simulation. On silicon the code is chosen from
+output codes instead. For each of the 16 TRIM[3:0] settings, a slow ramp of
 flat density is converted that runs slightly past both ends of the input
 range, so that codes 0 and 1023 both appear. The code histogram, with codes
 0 and 1023 left out, gives each code's width against the mean width. The
@@ -289,6 +289,17 @@ average. With the noise budget of 0.21 LSB rms the figure's spread is about
 (50 ms at 200 kS/s) hold it within 0.03 LSB, an eighth of a trim step. This
 spread is an estimate from counting statistics, checked on synthetic ramp
 records in Python with fixed seeds, not a measurement of silicon.
+
+The two procedures keep the same code when the comparator's threshold does
+not depend on its previous decision, since only the code-based one sees
+that dependence. On the first 100 of the model bench's 500 instances they
+keep the same code in 94, 100 and 99 at tt, ss_cold and ff_hot (model,
+signoff sim of the model bench, build/work/model_final). Every instance
+where they differ has its balance between codes 7 and 8, where the two
+codes' bridge DNL differ by at most 0.011 LSB in magnitude (about 0.11 and
+0.12 LSB), below the resolution of a ramp of eight codes a width. The
+comparator's threshold after a high and after a low decision differ by at
+most 0.029 mV at every corner (comparator_memory row, schematic).
 
 Capacitor errors in this datasheet are taken after trim. The comparator
 offset is not trimmed.
@@ -327,7 +338,7 @@ sim" from the run folder given.
 Capacitor errors in the model are taken after trim: each instance is
 trimmed by the product's procedure (section 5.3) on its own weights before
 it converts. The comparator offset is untrimmed. Its spread is 10.1 mV
-sigma at tt (10.1 mV at ss_cold, 10.3 mV at ff_hot), from the kit's
+sigma at tt (9.8 mV at ss_cold, 10.3 mV at ff_hot), from the kit's
 Pelgrom coefficients on the drawn sizes, 8.7 mV of it the input pair; it
 shifts the codes by up to 13 LSB at the 99 % instance but does not change
 the SNDR or the DNL, and the full-scale check counts it (design review,
@@ -576,12 +587,21 @@ array).
      - 443.5 fC
      - 404.6 fC
 
-The logic runs on VDDD and is outside the analog row. OpenROAD's
-report_power of the routed logic at typical, 1.2 V and 25 C, with CLK
-toggling twice a period, COMP 0.5 times a period and PD static, estimates
-13.8 uW at 2.4 MHz (signoff run of .ci/run, flow; routed). The
-estimate comes from propagated activity, not from a recording of the
-bench's switching. The routed logic has 243 cells of 3687 um2 on a 128.6 um square die.
+The logic runs on VDDD and is outside the analog row. In conversion at
+200 kS/s it draws 9.35 uW at typical, 1.2 V and 25 C, or 46.8 pJ a
+conversion, 61 % of it in the registers and 28 % in the clock tree. This is
+OpenROAD's report_power of the routed logic with every pin's switching taken
+from a gate-level simulation of the routed netlist over 16 whole
+conversions after a wake (80 us), with fixed-seed random codes (flow bench;
+routed). The simulation uses the kit's cell models without delays, so
+glitch power is left out. In power-down with CLK running the logic draws
+7.48 uW, almost all of it in the clock tree and the registers' clock pins,
+so a system that holds the macro in power-down should also stop CLK. The
+estimate from propagated activity, with CLK toggling twice a period, COMP
+0.5 times a period and PD static, is 13.8 uW. The macro's total power in
+conversion at 200 kS/s is therefore about 9.9 uW, of which the analog part
+is the figure of the analog_power row. The routed logic has 243 cells of
+3687 um2 on a 128.6 um square die.
 
 7. Plots
 ========
@@ -610,9 +630,7 @@ layout/cdac_array_png.py draws figure 4 from the array's GDS.
 .. figure:: model_dnl.png
 
    Figure 7. DNL and INL of the instance that sets the DNL row at 1.08 V at
-   each corner (model bench). At ss_cold the comparator's threshold after a
-   low decision lies 0.7 mV above its threshold after a high one (design
-   notes, section 7.3), which gives the alternating pattern.
+   each corner (model bench).
 
 .. figure:: model_sndr.png
 

@@ -185,6 +185,58 @@ sample, the wake and timing benches one, and make check runs four benches
 at a time (signoff run -j 4), so that the whole run holds about one
 process a core on 8 cores where it reached 52 before.
 
+1.9 Halving the sign-off's CPU time
+-----------------------------------
+
+The clean-clone .ci/run of 67b9cef took 292 CPU minutes by the kernel's
+account (design review, finding R28). Five changes cut it, each measured
+with /usr/bin/time or the shell's times, not with ngspice's own account,
+which gives elapsed time and reads high under load.
+
+1. Segments convert from the power-down release with no lead-in
+   conversion, and stop 100 ns after their last DRDY fall in place of one
+   and a half periods later. The sine record runs 64 conversions in place
+   of 80 (16 segments of 21.6 us of simulated time in place of 28.8 us),
+   and the twelve-conversion bench 14 a corner in two segments of seven in
+   place of 18 in four. The wake rows show that the first code after a
+   release equals the settled code at every corner, and the timing bench,
+   whose first conversion follows a release, gives the codes 883, 352, 538
+   and 61 at tt with the new cells, the same as before.
+2. The bottom-plate switch has 18 devices in place of 35 and the trim bank
+   20 in place of 40 (section 3.12), so the converter holds 559
+   transistors in place of 870. The timing bench at tt took 80.3 CPU s a
+   conversion before (signoff sim, the commit before these changes, alone
+   on the machine) and about 45 s after, with the stack equaliser (two
+   corners in 401.5 CPU s for 8.9 conversions, build/work/timing_final);
+   the time points a conversion stay at 4520 against 4495.
+3. The trim deck caps its time step at 20 ns in place of the 1 ns print
+   step, which alone set two thirds of its 1238 time points; one run went
+   from 12.7 to 6.1 CPU s with steps within 0.5 uV of 60 mV. With the new
+   cells the trim bench at ss_cold with its ten samples took 757 CPU s
+   against 2740 s before (build/work/trim_final), and it kept code 8 in
+   nine samples and code 7 in one, with the residual at most 0.122 LSB.
+4. The model's droop table is interpolated with numpy's interp, within
+   2e-11 of the old result, and the model bench's code-based trim covers
+   100 instances; the bench's ngspice children took 50 to 54 CPU s a
+   corner.
+5. Each runner sizes its ngspice pool from the cores that the process may
+   use and from BENCH_JOBS, the number of benches that make check lets
+   signoff run at once (one for two cores): on two cores one bench runs at
+   a time with two ngspice processes, on eight cores four with two each.
+
+A larger trtol was tried a fourth time. ngspice lowers trtol from 7 to 1
+whenever an XSPICE device is present, and set xtrtol=7 restores it. With
+the earlier comparator the timing bench at tt took 0.65 of the CPU and moved
+one code by 1 LSB, but the same deck at ss_cold stopped with "timestep too
+small" at 18.34 us, 11 ns after a CMPCLK rise, in the latch's regeneration
+(the stack node rising from 0.59 to 0.91 V within the failing step); the
+default deck at ss_cold stopped there too, at 15.43 us, and a transient
+iteration limit of 100 did not help. With the stack equaliser xtrtol=7
+stopped at the first or second comparator decision at both tt (4.17 us)
+and ss_cold (4.59 us), while the default tolerances ran both decks to the
+end. It is not kept. These runs used copies of the timing deck in a
+scratch folder outside the project.
+
 1.8 Top-plate wiring imbalance
 ------------------------------
 
@@ -1229,9 +1281,18 @@ At ss_cold the comparator's threshold depends on its previous decision:
 +0.65 mV after a low decision and -0.05 mV after a high one (model_switch
 runs, with the step cap at 1 ns and at 0.2 ns alike); at tt and ff_hot both
 lie within the 20 uV of the bisection. The model carries both thresholds.
-The memory sets the DNL at ss_cold: dnl_p99_lsb reads 0.62 LSB there
-against 0.45 and 0.38 LSB at tt and ff_hot at 1.08 V. Its cause in the
-circuit was not found.
+The memory set the DNL at ss_cold: dnl_p99_lsb read 0.62 LSB there
+against 0.45 and 0.38 LSB at tt and ff_hot at 1.08 V. It also moved the
+code-based trim off the DAC reading's code at ss_cold in 96 of 100 model
+instances. Its cause was the latch's stack nodes, which no device reset
+(section 3.11). With the stack equaliser and the memory deck on floating
+plates, the block run gives thresholds within 0.03 mV of each other at
+every corner, dnl_p99_lsb reads 0.450, 0.387 and 0.384 LSB at tt, ss_cold
+and ff_hot at 1.08 V on both supplies, and both trim procedures keep the
+same code in 94, 100 and 99 of the first 100 instances (model, signoff sim
+of the model bench, build/work/model_final). The instances where they
+differ have their balance between codes 7 and 8, where the two codes'
+bridge DNL differ by at most 0.011 LSB in magnitude.
 
 7.4 Hold droop near VSSA
 ------------------------
@@ -1325,3 +1386,21 @@ the stock synthesis gives each falling-edge register its own clock
 inverter (38 in all). That is an estimate from propagated activity, not
 from a recording of the bench's switching, and it lies outside the analog
 power row, but it is 4.6 times the analog limit.
+
+The flow bench now also runs the routed netlist in a short Icarus bench
+(tests/logic/sar_ctrl_activity_tb.sv) at 2.4 MHz: a power-down, a wake,
+four conversions, a power-down in the middle of a conversion, a wake, then
+16 whole conversions, with COMP from an ideal DAC and comparator on
+fixed-seed random codes. flow/vcd_window.py cuts the 16 conversions (80 us,
+from the SAMPLE rise after the wake) and eight whole power-down periods out
+of the VCD, because OpenROAD's read_vcd here averages over the whole file,
+and flow/activity_power.tcl reads each window into report_power at
+typical; each window annotates all 758 signal pins, and the bench fails if
+a window annotates fewer. The conversion window gives 9.35 uW (registers
+61.2 %, clock tree 27.9 %) against 13.8 uW from propagated activity, which
+was 47 % high (design review, finding R29). Power-down with CLK running
+gives 7.48 uW, so about 80 % of the logic's power is the clock reaching the
+tree and the 38 registers, whatever the data does. The two halves of the
+conversion window average to 9.3505 uW against 9.3516 uW for the whole.
+The step adds about 0.65 CPU seconds to the flow bench (signoff sim of the
+flow bench, build/signoff/flow_vcd of the logic work folder; routed).
