@@ -83,12 +83,15 @@ sine at tt, printing the SNDR, the analog power and the 64 codes. `make
 check` builds everything from source, lints and tests the logic, runs
 pytest, runs `signoff run` on signoff/cdac_array.toml (the drawn array: DRC,
 LVS, extraction and its row) and on signoff/bogbean_sar.toml (the
-converter, four benches at a time, each runner holding a fixed number of
-ngspice processes), and prints signoff/pending. `.ci/run` installs what the checks
-use and calls `make check`. In signoff/bogbean_sar.toml the model bench
-makes its own block runs at each corner and then converts on 500 fixed-seed
+converter, one bench for every two cores that the process may use, each
+runner holding two ngspice processes on such a share; BENCH_JOBS tells the
+runners the share), and prints signoff/pending. `.ci/run` installs what the
+checks use, calls `make check` and prints the shell's account of the CPU
+time of the whole run. In signoff/bogbean_sar.toml the model bench makes
+its own block runs at each corner and then converts on 500 fixed-seed
 mismatch instances, and the flow bench takes the control logic through the
-stock OpenROAD flow (flow/run_flow.sh) and times it.
+stock OpenROAD flow (flow/run_flow.sh), times it and reads the routed
+netlist's own switching into its power report.
 
 Records outside CI are make targets: `make timing` runs the four-conversion
 timing bench, `make model-cases` copies the model bench's parameters of a
