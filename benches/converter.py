@@ -118,13 +118,14 @@ def segment_stop_ns(fclk, conversions):
 
 
 def header_parameters(path):
-    """The .param values of a signoff corner header, such as vdd and vddd."""
+    """The numeric .param values of a file, such as a signoff corner
+    header's vdd and vddd or a kit model file's mismatch coefficients."""
     values = {}
     with open(path) as handle:
         for line in handle:
             found = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
             if found:
-                values[found.group(1).lower()] = float(found.group(2))
+                values[found.group(1)] = float(found.group(2))
     return values
 
 

@@ -345,13 +345,7 @@ def droop_v(hold, held, after, moving=False):
 
 def kit_parameters(path):
     """The .param values of a kit model file."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
-    return values
+    return converter.header_parameters(path)
 
 
 def mim_mismatch(path):
