@@ -31,6 +31,7 @@ sys.path.insert(0, os.getcwd())
 from benches import converter, model_blocks  # noqa: E402
 from model import instances, store  # noqa: E402
 from model.codes import write_codes  # noqa: E402
+from model.trim import TrimError  # noqa: E402
 
 SEED = 20261
 # Instances that both trim procedures run on; the code-based one converts a
@@ -62,18 +63,6 @@ def main():
     print(f"trim_residual_p99_lsb = "
           f"{instances.ranked(np.abs(population.trim_residual), instances.RANK, False)[0]:.4f}")
     print(f"instances = {population.count}")
-    select = np.arange(TRIM_INSTANCES)
-    by_codes = instances.trim_by_codes(parameters, instances.pick(population.positive, select),
-                                       instances.pick(population.negative, select),
-                                       population.offset[select])
-    by_steps = population.trim[select]
-    print(f"trim_agreement = {int(np.sum(by_codes == by_steps))}")
-    print(f"trim_instances = {TRIM_INSTANCES}")
-    print("trim_codes_by_steps: " + " ".join(
-        f"{code}:{count}" for code, count in enumerate(np.bincount(by_steps, minlength=16)) if count))
-    print("trim_codes_by_codes: " + " ".join(
-        f"{code}:{count}" for code, count in enumerate(np.bincount(by_codes, minlength=16)) if count))
-    print(f"cpu_s = {converter.children_cpu_s():.1f}")
 
     shares = instances.source_shares(population, sndr_index)
     for name, share in shares.items():
@@ -95,6 +84,26 @@ def main():
                np.column_stack([np.arange(1, len(dnl_row) + 1), dnl_row, np.cumsum(dnl_row)]),
                header=f"code DNL INL (LSB, end-point), instance {dnl_index} (dnl_p99_lsb)",
                fmt=["%d", "%.5f", "%.5f"])
+
+    # Both trim procedures on the first instances
+    select = np.arange(TRIM_INSTANCES)
+    try:
+        by_codes = instances.trim_by_codes(parameters, instances.pick(population.positive, select),
+                                           instances.pick(population.negative, select),
+                                           population.offset[select])
+    except TrimError as error:
+        # A converter whose ramp misses codes cannot be trimmed from codes;
+        # the rows above still judge it, so the comparison alone is left out.
+        print(f"trim_by_codes_failed: {error}")
+        return
+    by_steps = population.trim[select]
+    print(f"trim_agreement = {int(np.sum(by_codes == by_steps))}")
+    print(f"trim_instances = {TRIM_INSTANCES}")
+    print("trim_codes_by_steps: " + " ".join(
+        f"{code}:{count}" for code, count in enumerate(np.bincount(by_steps, minlength=16)) if count))
+    print("trim_codes_by_codes: " + " ".join(
+        f"{code}:{count}" for code, count in enumerate(np.bincount(by_codes, minlength=16)) if count))
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
 
 
 if __name__ == "__main__":
