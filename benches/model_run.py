@@ -85,6 +85,9 @@ def main():
                header=f"code DNL INL (LSB, end-point), instance {dnl_index} (dnl_p99_lsb)",
                fmt=["%d", "%.5f", "%.5f"])
 
+    # The ngspice block runs are done here, so their CPU is complete.
+    print(f"cpu_s = {converter.children_cpu_s():.1f}")
+
     # Both trim procedures on the first instances
     select = np.arange(TRIM_INSTANCES)
     try:
@@ -103,7 +106,6 @@ def main():
         f"{code}:{count}" for code, count in enumerate(np.bincount(by_steps, minlength=16)) if count))
     print("trim_codes_by_codes: " + " ".join(
         f"{code}:{count}" for code, count in enumerate(np.bincount(by_codes, minlength=16)) if count))
-    print(f"cpu_s = {converter.children_cpu_s():.1f}")
 
 
 if __name__ == "__main__":
