@@ -43,8 +43,11 @@ The headline figures are these:
   (transistors, extracted array; signoff run of .ci/run, trim).
 - A power-down current of 39.2 nA at ff_hot, the worst of four input-pin
   conditions (transistors, extracted array; signoff run of .ci/run, wake).
-- A wake from power-down to the first sampling phase in 0.627 us at every
-  corner (transistors, extracted array; signoff run of .ci/run, wake).
+- A wake from power-down to the first sampling phase in 1.5 to 2.5 CLK
+  periods (0.625 to 1.04 us at 2.4 MHz), by the phase of the release. The
+  wake bench measures 0.627 us at every corner at the release phase that
+  gives the shortest wait (transistors, extracted array; signoff run of
+  .ci/run, wake).
 
 - An SNDR after trim of at least 58.35 dB at every corner for 495 of 500
   mismatch instances, and a worst DNL of at most 0.62 LSB at 1.08 V for 495
@@ -222,8 +225,11 @@ On release of PD a two-flop synchroniser passes the release to the
 sequencer on rising CLK edges, and the next falling edge opens the first
 sampling phase. The first SAMPLE rise therefore comes 1.5 to 2.5 periods
 after the release, within the specification's 2 us. The longer wait belongs
-to a release just after a rising edge, which figure 6 shows. The wake bench measures 0.627 us at every corner (transistors,
-extracted array; signoff run of .ci/run, wake). The first sampling phase
+to a release just after a rising edge, which figure 6 shows. The wake
+bench releases PD at the phase that gives the shortest wait and measures
+0.627 us at every corner (transistors, extracted array; signoff run of
+.ci/run, wake). The long phase, 2.5 periods or 1.04 us, comes from the RTL
+timing above; the wake bench does not simulate it. The first sampling phase
 lasts two periods like every other, and the first code appears with DRDY
 twelve periods after the first SAMPLE rise.
 
@@ -427,7 +433,9 @@ Stretch rows are printed and gate nothing.
      - signoff run of .ci/run, wake
    * - wake_start: release of PD to the first SAMPLE rise
      - at most 2 us
-     - 0.627 us (0.6273 to 0.6275)
+     - 0.627 us (0.6273 to 0.6275) at the shortest release phase; up to
+       1.04 us (2.5 periods, RTL timing) for a release just after a rising
+       CLK edge
      - tt / ss_cold / ff_hot
      - transistors, extracted array
      - signoff run of .ci/run, wake

@@ -519,7 +519,9 @@ the test or run that covers it now.
      - Minor
      - None needed: both lie within the 2 us row. The datasheet states the
        RTL's figure.
-     - The wake bench's wake_start at every corner (0.627 us).
+     - The wake bench's wake_start at every corner (0.627 us), which is
+       the short phase of 1.5 periods; the long phase of 2.5 periods
+       rests on the RTL timing.
    * - M7
      - A boost capacitor drawn at a tenth of its size keeps the SNDR at
        1.2 V (58.87 dB) and only fails at 1.08 V, where the gate boost
@@ -622,3 +624,9 @@ of two cores.
        twelve quantisation phases at every gain.
      - The twelve-conversion bench and the model_agreement row on the new
        inputs (CI).
+   * - R31
+     - The documents gave wake_start as 0.627 us, the shortest release
+       phase only.
+     - Minor
+     - They give 1.5 to 2.5 periods (0.625 to 1.04 us).
+     - The wake bench (short phase) and the RTL timing.

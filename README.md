@@ -59,7 +59,7 @@ bench at the corners given.
 | over_range (own): +-1.1 V about VMC, codes not clipped | 0 | 0 (1023 and 0) | all three | extracted array | signoff run of .ci/run, twelve |
 | bridge_residual: kept trim code, ten mismatch samples | at most 0.25 LSB | 0.084 LSB (0.001 to 0.084, code 8 in all) | ss_cold | extracted array | signoff run of .ci/run, trim |
 | pd_current: worst of four pin conditions | at most 100 nA | 39.2 nA (both pins at -0.05 V) | ff_hot | extracted array | signoff run of .ci/run, wake |
-| wake_start: release to first SAMPLE rise | at most 2 us | 0.627 us | all three | extracted array | signoff run of .ci/run, wake |
+| wake_start: release to first SAMPLE rise | at most 2 us | 0.627 us at the shortest release phase; up to 1.04 us (2.5 periods, RTL timing) for a release just after a rising CLK edge | all three | extracted array | signoff run of .ci/run, wake |
 | wake_first_code: first against settled code | at most 1 LSB | 0 LSB | all three | extracted array | signoff run of .ci/run, wake |
 | array_bridge_dnl (own): bridge DNL at trim code 8, array alone | at most 0.25 LSB | 0.178 LSB | ff_hot | extracted array | signoff run, cdac_array |
 | vmc_settle (own): residue with each VMC gate 4 sigma slow | at most 0.05 LSB | 0.017 LSB (tt 0.00003, ff_hot 0.0008) | ss_cold | schematic, array extracted | signoff sim, build/work/vmc_settle_final |
